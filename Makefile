@@ -1,0 +1,67 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eo pipefail -c
+.DELETE_ON_ERROR:
+
+PYTHON ?= python3
+ZIDRA_VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/zidra/venv
+VENV_STAMP := $(ZIDRA_VENV)/.zidra-$(shell sha1sum pyproject.toml | cut -c1-12)
+RUN := PYTHONPATH=$(CURDIR) $(ZIDRA_VENV)/bin/python
+export TMPDIR ?= /tmp
+
+CELLS := zi_inv_1 zi_tie zi_tap zi_fill_1 zi_fill_2
+GDS := $(CELLS:%=build/gds/%.gds)
+CDL := $(CELLS:%=cells/%.cdl)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+
+.PHONY: all venv gds extract lef verilog views test pytest signoff clean
+
+all: gds extract lef verilog
+
+venv: $(VENV_STAMP)
+
+# the venv lives outside the repository so that signoff's fault copies leave it alone
+$(VENV_STAMP): pyproject.toml
+	$(PYTHON) -m venv $(ZIDRA_VENV)
+	$(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	    print("\n".join(p["dependencies"] + p["optional-dependencies"]["test"]))' \
+	    > $(ZIDRA_VENV)/requirements.txt
+	$(ZIDRA_VENV)/bin/python -m pip install -q --disable-pip-version-check -r $(ZIDRA_VENV)/requirements.txt
+	rm -f $(ZIDRA_VENV)/.zidra-*
+	touch $@
+
+gds: $(GDS)
+
+$(GDS) &: zidra/template.py zidra/views/gds.py $(CELLS:%=zidra/cells/%.py) | venv
+	$(RUN) -m zidra.views.gds --out build/gds $(CELLS)
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(CDL) signoff/zidra.toml
+	signoff extract signoff/zidra.toml $(CELLS)
+
+lef: build/lef/zidra.lef
+
+build/lef/zidra.lef: $(GDS) $(CDL) zidra/views/lef.py zidra/template.py | venv
+	$(RUN) -m zidra.views.lef --gds build/gds --cdl cells --out $@ $(CELLS)
+
+verilog: build/verilog/zidra.v
+
+build/verilog/zidra.v: zidra/views/verilog.py $(CELLS:%=zidra/cells/%.py) | venv
+	$(RUN) -m zidra.views.verilog --out $@ $(CELLS)
+
+# copies the rebuilt views over the committed ones; signoff's rebuilt check compares the two
+views: lef verilog
+	cp build/lef/zidra.lef lef/zidra.lef
+	cp build/verilog/zidra.v verilog/zidra.v
+
+test: all pytest signoff
+
+pytest: | venv
+	$(RUN) -m pytest -q -p no:cacheprovider tests
+
+signoff: all
+	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
+	signoff run signoff/zidra.toml
+
+clean:
+	rm -rf build

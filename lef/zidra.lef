@@ -1,0 +1,178 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE ZiSite
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.480 BY 5.460 ;
+END ZiSite
+
+MACRO zi_inv_1
+  CLASS CORE ;
+  FOREIGN zi_inv_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.440 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE ZiSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.440 0.360 4.020 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.980 1.440 1.305 4.020 ;
+    END
+  END Y
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.240 1.440 5.460 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 0.000 1.440 1.220 ;
+    END
+  END VSS
+END zi_inv_1
+
+MACRO zi_tie
+  CLASS CORE ;
+  FOREIGN zi_tie 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 1.440 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE ZiSite ;
+  PIN HI
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.135 1.440 0.360 4.020 ;
+    END
+  END HI
+  PIN LO
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.980 1.440 1.305 4.020 ;
+    END
+  END LO
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.240 1.440 5.460 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 0.000 1.440 1.220 ;
+    END
+  END VSS
+END zi_tie
+
+MACRO zi_tap
+  CLASS CORE WELLTAP ;
+  FOREIGN zi_tap 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 0.960 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE ZiSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.240 0.960 5.460 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 0.000 0.960 1.220 ;
+    END
+  END VSS
+END zi_tap
+
+MACRO zi_fill_1
+  CLASS CORE SPACER ;
+  FOREIGN zi_fill_1 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 0.480 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE ZiSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.240 0.480 5.460 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 0.000 0.480 1.220 ;
+    END
+  END VSS
+END zi_fill_1
+
+MACRO zi_fill_2
+  CLASS CORE SPACER ;
+  FOREIGN zi_fill_2 0 0 ;
+  ORIGIN 0 0 ;
+  SIZE 0.960 BY 5.460 ;
+  SYMMETRY X Y ;
+  SITE ZiSite ;
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 4.240 0.960 5.460 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.000 0.000 0.960 1.220 ;
+    END
+  END VSS
+END zi_fill_2
+
+END LIBRARY

@@ -1,0 +1,3 @@
+* zi_probe: ports without PININFO
+.SUBCKT zi_probe A
+.ENDS

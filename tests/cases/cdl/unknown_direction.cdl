@@ -1,0 +1,4 @@
+* zi_probe: direction letter X
+.SUBCKT zi_probe A
+*.PININFO A:X
+.ENDS

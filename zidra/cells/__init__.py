@@ -1,0 +1,9 @@
+import importlib
+
+CELLS = ("zi_inv_1", "zi_tie", "zi_tap", "zi_fill_1", "zi_fill_2")
+
+
+def module(name: str):
+    if name not in CELLS:
+        raise KeyError(f"no generator for cell '{name}'; known cells: {', '.join(CELLS)}")
+    return importlib.import_module(f"{__name__}.{name}")

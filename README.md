@@ -1,0 +1,37 @@
+# Zidra
+
+Zidra is a 3.3 V standard-cell library for the always-on security domain of
+IHP SG13G2. Every transistor is an `sg13_hv_nmos` or `sg13_hv_pmos` device
+with thick gate oxide. Layouts are generated in Python with PDKMaster,
+c4m-flexcell and c4m-pdk-ihpsg13g2 on the template described in
+`doc/template.rst`.
+
+## Set-up
+
+On a fresh machine two commands build and test the library:
+
+    make
+    make test
+
+`make` creates a Python venv outside the repository (`$ZIDRA_VENV`, by
+default `~/.cache/zidra/venv`, or under `$XDG_CACHE_HOME` where that is set),
+installs the pinned packages of `pyproject.toml` into it, and builds the
+layouts, extracted netlists, LEF and Verilog into `build/`. `make test` runs
+the pytest tests and then `signoff run signoff/zidra.toml`, and prints
+`signoff/pending` first.
+
+## Tools
+
+The machine must provide KLayout, Magic, Netgen and ngspice, the IHP SG13G2
+kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the
+project's sign-off: a library is signed off only when the last line of
+`signoff run` is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that
+every failing item is listed in `signoff/pending`, with its reason, and is
+not signed off.
+
+## Committed views
+
+`lef/zidra.lef` and `verilog/zidra.v` are written from the generated
+layouts and the cells' function tables. After a change to a cell, run
+`make views` and commit both files; signoff's `rebuilt` check compares them
+with the ones that `make` writes into `build/`.
