@@ -59,9 +59,12 @@ test: all pytest signoff
 pytest: | venv
 	$(RUN) -m pytest -q -p no:cacheprovider tests
 
+# signoff exits 0 on OPEN; a run that ends without a verdict line fails too
 signoff: all
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
-	signoff run signoff/zidra.toml
+	signoff run signoff/zidra.toml | tee build/signoff.txt
+	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN) ' || \
+	    { echo "make: signoff ended without SIGNOFF PASS or SIGNOFF OPEN" >&2; exit 1; }
 
 clean:
 	rm -rf build

@@ -30,8 +30,3 @@ def layouts(generated) -> dict[str, tuple[db.Layout, db.Cell]]:
 @pytest.fixture(scope="session")
 def schematics() -> Path:
     return ROOT/"cells"
-
-
-@pytest.fixture(scope="session")
-def cases() -> Path:
-    return ROOT/"tests"/"cases"

@@ -187,18 +187,8 @@ REFUSED = [
     pytest.param(no_pininfo, "followed by \\*\\.PININFO", id="no-pininfo"),
     pytest.param(unknown_direction, "unknown direction 'X'", id="unknown-direction"),
     pytest.param(label_off_pin, "label A is not on a Metal1 pin", id="label-off-pin"),
-    pytest.param(bad_byte_in_cell_name, "cannot be read", id="non-utf8-cell-name", marks=pytest.mark.xfail(
-        strict=True, reason=(
-            "klayout raises UnicodeDecodeError, not RuntimeError, when its read error quotes a cell "
-            "name that is not UTF-8; read_layout catches only RuntimeError, so a traceback escapes"
-        ),
-    )),
-    pytest.param(bad_byte_in_label, "zi_probe", id="non-utf8-label", marks=pytest.mark.xfail(
-        strict=True, reason=(
-            "a label string that is not UTF-8 makes Text.string raise RuntimeError inside pins(), "
-            "which escapes as a klayout traceback instead of a LefError"
-        ),
-    )),
+    pytest.param(bad_byte_in_cell_name, "cannot be read", id="non-utf8-cell-name"),
+    pytest.param(bad_byte_in_label, "zi_probe", id="non-utf8-label"),
 ]
 
 

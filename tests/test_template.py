@@ -96,10 +96,6 @@ def test_landing_does_not_fit_a_bar_one_grid_step_short(trim):
     assert not gds.landing_fits(landing_bar(**trim), round(template.TRACK_X_OFFSET/DBU), DBU)
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "landing_fits tests each pin polygon's bounding box, so an L-shaped pin whose "
-    "foot is too short for a Via1 still reports a landing on the track above the foot"
-))
 def test_landing_does_not_fit_the_short_foot_of_an_l_shaped_pin():
     pin = db.Region(db.Polygon([
         db.Point(135, 1440), db.Point(135, 4020), db.Point(360, 4020),

@@ -34,10 +34,6 @@ def test_expression_refuses_an_unsupported_operator(function):
         verilog.expression(function, ["A", "B"])
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "a space between two inputs, the Liberty AND, is neither translated nor refused: "
-    "expression('A B') returns 'A B', which is not Verilog"
-))
 def test_expression_translates_or_refuses_liberty_space_and(tmp_path):
     try:
         text = verilog.module("zi_probe", ["A", "B", "Y"], {"Y": "A B"})

@@ -15,7 +15,6 @@ RAIL_WIDTH = 1.22
 NWELL_EDGE = 2.73
 GATE_LENGTH = 0.45
 MIN_DEVICE_WIDTH = 0.76
-TGO_ENCLOSURE = 0.27
 
 # block routing grid, offset half a site from the row origin
 TRACK_X_PITCH = 0.48
@@ -41,7 +40,6 @@ SPICE_NMOS = "sg13_hv_nmos"
 SPICE_PMOS = "sg13_hv_pmos"
 
 _prims = TECH.primitives
-_activ = _prims["Activ"]
 
 
 def make_canvas(rail_width: float = RAIL_WIDTH) -> _fab.StdCellCanvas:
@@ -53,7 +51,6 @@ def make_canvas(rail_width: float = RAIL_WIDTH) -> _fab.StdCellCanvas:
         cell_height=ROW_HEIGHT, cell_horplacement_grid=SITE_WIDTH,
         m1_vssrail_width=rail_width, m1_vddrail_width=rail_width,
         well_edge_height=NWELL_EDGE,
-        inside=_activ.oxide[0], inside_enclosure=_prp.Enclosure(TGO_ENCLOSURE),
     )
 
 

@@ -8,6 +8,8 @@ from pathlib import Path
 from zidra import cells, template
 from zidra.views import gds, lef
 
+CHECKS = ("drc", "abutment")
+
 CONFIG = """kind = "cells"
 kit = "ihp-sg13g2"
 [library]
@@ -45,21 +47,31 @@ def trial(width: float, folder: Path, root: Path) -> dict:
         ["signoff", "run", "signoff/rails.toml", "--only", "drc,abutment"],
         cwd=folder, capture_output=True, text=True,
     )
-    report = folder/"build/signoff/rails/report.json"
+    result.update(summarise(folder/"build/signoff/rails/report.json", run.stdout + run.stderr))
+    return result
+
+
+def summarise(report: Path, output: str = "") -> dict:
+    """drc and abutment verdicts of one trial; anything unread is a failure."""
     if not report.is_file():
-        result["signoff"] = f"no report: {run.stdout[-300:]}{run.stderr[-300:]}"
-        return result
-    data = json.loads(report.read_text())
-    for name in ("drc", "abutment"):
-        check = data["checks"].get(name)
-        if check is None:
-            result[name] = "missing from the report"
+        return {name: f"fails: no report ({output.strip()[-200:]})" for name in CHECKS}
+    try:
+        checks = json.loads(report.read_text())["checks"]
+    except (ValueError, KeyError, TypeError) as error:
+        return {name: f"fails: report unreadable ({error})" for name in CHECKS}
+
+    result = {}
+    for name in CHECKS:
+        check = checks.get(name)
+        if not isinstance(check, dict) or "items" not in check:
+            result[name] = "fails: missing from the report"
             continue
-        failed = [item for item in check["items"] if item["status"] != "pass"]
-        if check["status"] == "pass" and not failed:
+        failed = [item for item in check["items"] if item.get("status") != "pass"]
+        if check.get("status") == "pass" and not failed:
             result[name] = "pass"
         else:
-            result[name] = "; ".join(f"{item['name']}: {item['text']}"[:200] for item in failed) or check["status"]
+            texts = [f"{item.get('name')}: {item.get('text', '')}"[:200] for item in failed]
+            result[name] = "fails: " + ("; ".join(texts) or str(check.get("status")))
     return result
 
 

@@ -3,14 +3,11 @@ import sys
 from pathlib import Path
 
 import klayout.db as db
+from c4m.pdk import ihpsg13g2 as ihp
+from pdkmaster.io.klayout import export2db
 
 from zidra import cells, template
-
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-BOUNDARY = (189, 4)
-RAILS = ("VDD", "VSS")
+from zidra.views.layers import BOUNDARY, METAL1, METAL1_PIN, METAL1_TEXT, RAILS, PinError, labelled_pins
 
 
 class LayoutError(Exception):
@@ -18,9 +15,6 @@ class LayoutError(Exception):
 
 
 def export(name: str, factory) -> db.Layout:
-    from c4m.pdk import ihpsg13g2 as ihp
-    from pdkmaster.io.klayout import export2db
-
     module = cells.module(name)
     cell = module.generate(factory)
     layout = export2db(
@@ -56,26 +50,22 @@ def rename_pins(layout: db.Layout, top: db.Cell, names: dict) -> None:
 
 
 def pin_shapes(layout: db.Layout, top: db.Cell) -> dict[str, db.Region]:
-    pins = db.Region(top.shapes(layout.layer(*METAL1_PIN)))
-    pins.merge()
-    found: dict[str, db.Region] = {}
-    for shape in top.shapes(layout.layer(*METAL1_TEXT)).each():
-        if not shape.is_text():
-            continue
-        point = db.Point(shape.text.x, shape.text.y)
-        hit = [poly for poly in pins.each() if poly.inside(point)]
-        if not hit:
-            raise LayoutError(f"{top.name}: label {shape.text.string} is not on a Metal1 pin")
-        found.setdefault(shape.text.string, db.Region()).insert(hit[0])
-    return found
+    try:
+        return labelled_pins(layout, top)
+    except PinError as error:
+        raise LayoutError(str(error)) from None
 
 
 def landing_fits(pin: db.Region, x: int, dbu: float) -> bool:
+    """True where some Via1 landing centred on x lies wholly on the pin's metal."""
     half = round((template.VIA1_SIZE/2 + template.VIA1_M1_ENCLOSURE)/dbu)
     height = round((template.VIA1_SIZE + 2*template.VIA1_M1_ENCLOSURE_END)/dbu)
-    for poly in pin.each():
+    column = pin & db.Region(db.Box(x - half, pin.bbox().bottom, x + half, pin.bbox().top))
+    column.merge()
+    for poly in column.each():
         box = poly.bbox()
-        if box.left <= x - half and x + half <= box.right and box.height() >= height:
+        if box.left == x - half and box.right == x + half and box.height() >= height \
+                and (db.Region(box) - pin).is_empty():
             return True
     return False
 
@@ -110,7 +100,8 @@ def snap_pins(layout: db.Layout, top: db.Cell) -> None:
         choices = sorted(tracks(width, dbu), key=lambda x: abs(x - box.center().x))
         for x in choices:
             grown = db.Box(min(box.left, x - half), box.bottom, max(box.right, x + half), box.top)
-            if grown.left < 0 or grown.right > width:
+            # half the Metal1 space at each side keeps abutted pins apart
+            if grown.left < space//2 or grown.right > width - space//2:
                 continue
             if not (others & db.Region(grown).sized(space - 1)).is_empty():
                 continue

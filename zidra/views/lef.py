@@ -6,12 +6,7 @@ from pathlib import Path
 import klayout.db as db
 
 from zidra import cells, template
-
-METAL1 = (8, 0)
-METAL1_PIN = (8, 2)
-METAL1_TEXT = (8, 25)
-BOUNDARY = (189, 4)
-METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0)}
+from zidra.views.layers import BOUNDARY, METALS, PinError, labelled_pins
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 CLASSES = {"zi_tap": "CORE WELLTAP", "zi_fill_1": "CORE SPACER", "zi_fill_2": "CORE SPACER"}
@@ -47,7 +42,7 @@ def read_layout(gds: Path, name: str) -> tuple[db.Layout, db.Cell]:
     layout = db.Layout()
     try:
         layout.read(str(gds))
-    except RuntimeError as error:
+    except (RuntimeError, UnicodeDecodeError) as error:
         raise LefError(f"{name}: layout {gds} cannot be read: {error}") from None
     if not layout.has_cell(name):
         raise LefError(f"{name}: layout {gds} has no cell {name}")
@@ -77,18 +72,10 @@ def cell_size(layout: db.Layout, top: db.Cell) -> tuple[float, float]:
 
 
 def pins(layout: db.Layout, top: db.Cell) -> dict[str, db.Region]:
-    pin_region = db.Region(top.begin_shapes_rec(layout.layer(*METAL1_PIN)))
-    pin_region.merge()
-    found: dict[str, db.Region] = {}
-    for shape in top.shapes(layout.layer(*METAL1_TEXT)).each():
-        if not shape.is_text():
-            continue
-        point = db.Point(shape.text.x, shape.text.y)
-        hit = [poly for poly in pin_region.each() if poly.inside(point)]
-        if not hit:
-            raise LefError(f"{top.name}: label {shape.text.string} is not on a Metal1 pin shape")
-        found.setdefault(shape.text.string, db.Region()).insert(hit[0])
-    return found
+    try:
+        return labelled_pins(layout, top)
+    except PinError as error:
+        raise LefError(str(error)) from None
 
 
 def geometry(region: db.Region, dbu: float, indent: str) -> list[str]:

@@ -18,6 +18,8 @@ class VerilogError(Exception):
 def expression(function: str, inputs: list[str]) -> str:
     if function in ("0", "1"):
         return f"1'b{function}"
+    if re.search(r"[A-Za-z0-9_)]\s+[A-Za-z_(!]", function):
+        raise VerilogError(f"function '{function}' uses a space for AND; write '*'")
     names = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", function))
     unknown = names - set(inputs)
     if unknown:

@@ -1,0 +1,170 @@
+=============
+Design review
+=============
+
+A design review of the Zidra plan was held before any design work. The
+twelve findings of that review are recorded in the Design review of the
+Zidra plan, and each of their fixes is part of the Zidra architecture. A
+second review of the plan added four further cases. This document lists
+every finding with the check, test or pending row that covers it in the
+project.
+
+No failing case in either table was simulated in this issue. The voltages,
+charges and times in them are the figures given by the reviews. A finding
+that is not covered yet is held by the named rows of ``signoff/pending``,
+which is printed on every ``make test`` run.
+
+
+Findings of the design review
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - dfflibmap maps all 16 key bits to zi_dffms_1 and abc never picks
+       zi_celem_2, so the routed block does not use every row cell
+     - high
+     - key register, status register and zi_celem_2 instantiated in the RTL,
+       zi_dicetspc_1 dont_use for dfflibmap, and a test that every key bit of
+       the synthesised netlist is a zi_dicetspc_1
+     - pending: zidra:routed, brief:cell:zi_dicetspc_1
+   * - R2
+     - pSD over the NMOS half, so no device extracts and pSD.i1 and pSD.j1
+       fail
+     - high
+     - pSD only over the NWell half from the NWell edge, and over the p-tap
+       of zi_tap
+     - ``ZiFrame`` in ``zidra/template.py`` draws pSD from the NWell edge up.
+       Covered by signoff's drc, lvs and abutment checks on zi_inv_1, zi_tie
+       and zi_tap (``make test``) and by the pytest test that the pSD of
+       zi_inv_1 lies wholly at or above the NWell edge
+       (``tests/test_template.py``).
+   * - R3
+     - the DICE numbering widened B's NMOS, the device that M7 must beat when
+       writing 0
+     - high
+     - renumbered (B is M10 and M11, A is M12 and M13), M11 and M17 at
+       minimum, M13 and M15 larger, M7 and M18 stronger than M11 and M17
+     - pending: brief:cell:zi_dicetspc_1, brief:row:dice_write_levels
+   * - R4
+     - writing 0 at ss with M7 = M18 = 2 × 0.76 um leaves nb at 0.53 V and
+       nd at 0.96 V, below the 1.19 V switching point
+     - medium
+     - static write levels with a stated margin as specification rows at
+       mos_fs and mos_sf
+     - pending: brief:cell:zi_dicetspc_1, brief:row:dice_write_levels
+   * - R5
+     - with CLK high, a strike of 20 to 30 fC on y writes the latch through
+       M7 and M18, and x is exposed in the same way
+     - high
+     - x and y struck with CLK high as critical-charge cases, A to D struck
+       in both clock phases, hardened phase stated in the datasheet, key
+       register clock held low except during a load
+     - pending: brief:row:dice_qcrit
+   * - R6
+     - M18 fixes the B/D distance at 0.45 um on every layout, and a lookup
+       of latch node D finds pin D
+     - medium
+     - nodes named na to nd, x and y, M18's junctions reported apart from the
+       B/D figure, an empty net fails the check, and a shared nb/nd strike at
+       M18 added to the hardening study
+     - pending: brief:row:dice_spacing_bd, brief:row:dice_spacing_ac
+   * - R7
+     - ORFS routes on make_tracks.tcl (Metal2 at 0.42 um), which meets pins
+       on a 0.48 um grid once in 7 columns
+     - medium
+     - block overlay with an x pitch of 0.48 um and a y pitch of 0.42 um on
+       Metal1 to Metal5, offset to the site and row origin
+     - Pins are snapped to the 0.48 um grid by ``zidra/views/gds.py`` and
+       checked by the pytest template tests (pins on the grid). The overlay
+       is pending under zidra:routed.
+   * - R8
+     - the estimated CI time was about 160 min against a limit of 60 min
+     - high
+     - 3 by 3 setup and hold tables with at most 8 steps, nominal critical
+       charges, Monte Carlo only for the three brief figures, studies in
+       ``make study``, venv and run folders outside build/, and the budget
+       measured again on two cores
+     - pending: brief:study:ci_budget
+   * - R9
+     - one minimum inverter on P only moves the PUF decision to about
+       -0.5 V, so every sample gives Q = 0
+     - high
+     - an identical inverter on N, and a check that the extracted capacitance
+       on P and N agrees within 10 aF before Monte Carlo
+     - pending: brief:row:puf_balance
+   * - R10
+     - the nominal netlist has no mismatch, so the outcome and delay after EN
+       rises are set by solver residue
+     - medium
+     - logic judges Q only while EN = 0, resolution time is a 200-sample
+       specification row, and a 'tool:' row stands in for an arc the nominal
+       netlist cannot give
+     - pending: brief:row:puf_resolution_time
+   * - R11
+     - the glitch window runs from 0.27 ns to 0.88 ns over edges and corners,
+       so pulse-width rows set at tt fail at ss and ff
+     - medium
+     - window specified per edge and per corner, flagged width below the
+       smallest (ff, minus 3 sigma) and unflagged width above the largest
+       (ss, plus 3 sigma)
+     - pending: brief:row:setdet_window, brief:row:setdet_pulse_widths
+   * - R12
+     - ratioed writes are worst at mos_fs and mos_sf, and CLK-high retention
+       judged at ss is about 7 times too optimistic
+     - medium
+     - a second signoff configuration with mos_fs and mos_sf at 3.0 V (-40 C
+       and 125 C) and mos_ff and mos_fs at 3.6 V and 125 C
+     - pending: brief:config:zidra_skew
+
+
+Second review
+=============
+
+None of the parts these cases concern is built yet. Each case sets a rule
+that the part must meet when it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 38 20
+
+   * - Case
+     - Status
+     - Rule for the part
+     - Pending row
+   * - Block routing that passes over zi_puf_1 loads P and N unequally.
+       About 0.1 fF of extra wire on P alone moves the decision by about
+       20 mV, roughly one sigma of offset. Neither the balance check on the
+       lone cell nor the Monte Carlo row can see it.
+     - not built yet
+     - zi_puf_1 carries a symmetric grounded Metal2 shield over P and N
+       inside the cell, and its LEF blocks Metal2 and Metal3 over the whole
+       cell. The balance check also runs on the extraction of the routed
+       block.
+     - brief:review2:puf_routing_shield
+   * - The configuration with the skewed corners is never run by the gate.
+     - not built yet (the flip-flops it judges do not exist)
+     - ``make test`` also runs the second configuration and fails unless it
+       ends SIGNOFF PASS. The CI budget gets a line for it.
+     - brief:config:zidra_skew
+   * - The glitch sensor misses a short pulse that follows an edge by just
+       more than the window, because Md has not yet reached its rail.
+     - not built yet
+     - In zi_setdet_1, feedback devices drive Md to its rail once its reader
+       switches. A row at each corner applies a short pulse right after the
+       shortest unflagged interval, in both polarities.
+     - brief:review2:setdet_pulse_after_edge
+   * - The load on Q unbalances the PUF pair, because the output inverter
+       couples Miller charge back into P or N.
+     - not built yet
+     - zi_puf_1 has identical three-inverter chains on P and N, with Q taken
+       from the last inverter on the side of P. The ones-fraction row runs at
+       no load and at the largest load.
+     - brief:review2:puf_output_load
