@@ -56,10 +56,16 @@ def pin_shapes(layout: db.Layout, top: db.Cell) -> dict[str, db.Region]:
         raise LayoutError(str(error)) from None
 
 
-def landing_fits(pin: db.Region, x: int, dbu: float) -> bool:
-    """True where some Via1 landing centred on x lies wholly on the pin's metal."""
+def landing_size(dbu: float) -> tuple[int, int]:
+    """Half width and height of a Via1 landing on Metal1, in database units."""
     half = round((template.VIA1_SIZE/2 + template.VIA1_M1_ENCLOSURE)/dbu)
     height = round((template.VIA1_SIZE + 2*template.VIA1_M1_ENCLOSURE_END)/dbu)
+    return half, height
+
+
+def landing_fits(pin: db.Region, x: int, dbu: float) -> bool:
+    """True where some Via1 landing centred on x lies wholly on the pin's metal."""
+    half, height = landing_size(dbu)
     column = pin & db.Region(db.Box(x - half, pin.bbox().bottom, x + half, pin.bbox().top))
     column.merge()
     for poly in column.each():
@@ -86,7 +92,7 @@ def snap_pins(layout: db.Layout, top: db.Cell) -> None:
     metal1 = layout.layer(*METAL1)
     metal1_pin = layout.layer(*METAL1_PIN)
     width = db.Region(top.shapes(layout.layer(*BOUNDARY))).bbox().width()
-    half = round((template.VIA1_SIZE/2 + template.VIA1_M1_ENCLOSURE)/dbu)
+    half, _ = landing_size(dbu)
     space = round(template.M1_SPACE/dbu)
 
     for name, pin in pin_shapes(layout, top).items():

@@ -7,6 +7,7 @@ import klayout.db as db
 
 from zidra import cells, template
 from zidra.views.layers import BOUNDARY, METALS, PinError, labelled_pins
+
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 CLASSES = {"zi_tap": "CORE WELLTAP", "zi_fill_1": "CORE SPACER", "zi_fill_2": "CORE SPACER"}
