@@ -52,14 +52,14 @@ Findings of the design review
      - high
      - renumbered (B is M10 and M11, A is M12 and M13), M11 and M17 at
        minimum, M13 and M15 larger, M7 and M18 stronger than M11 and M17
-     - pending: brief:cell:zi_dicetspc_1, brief:row:dice_write_levels
+     - pending: brief:cell:zi_dicetspc_1, zidra:spec:dice_write_margin
    * - R4
      - writing 0 at ss with M7 = M18 = 2 × 0.76 um leaves nb at 0.53 V and
        nd at 0.96 V, below the 1.19 V switching point
      - medium
      - static write levels with a stated margin as specification rows at
        mos_fs and mos_sf
-     - pending: brief:cell:zi_dicetspc_1, brief:row:dice_write_levels
+     - pending: brief:cell:zi_dicetspc_1, zidra:spec:dice_write_margin
    * - R5
      - with CLK high, a strike of 20 to 30 fC on y writes the latch through
        M7 and M18, and x is exposed in the same way
@@ -120,9 +120,14 @@ Findings of the design review
      - ratioed writes are worst at mos_fs and mos_sf, and CLK-high retention
        judged at ss is about 7 times too optimistic
      - medium
-     - a second signoff configuration with mos_fs and mos_sf at 3.0 V (-40 C
-       and 125 C) and mos_ff and mos_fs at 3.6 V and 125 C
-     - pending: brief:config:zidra_skew
+     - the skewed corners (mos_fs and mos_sf at 3.0 V, -40 C and 125 C) and
+       the leaky corners (mos_ff and mos_fs at 3.6 V, 125 C) are [[corner]]
+       entries of the locked limits, and each write and retention row names
+       its corners
+     - The corners are in ``signoff/zidra.limits.toml``, and signoff's logic
+       check runs zi_inv_1 and zi_tie at all nine. The rows are pending:
+       zidra:spec:dice_write_margin, zidra:spec:dice_clk_high_retention,
+       brief:row:dffms_write_levels
 
 
 Second review
@@ -150,10 +155,14 @@ that the part must meet when it is built.
        block.
      - brief:review2:puf_routing_shield
    * - The configuration with the skewed corners is never run by the gate.
-     - not built yet (the flip-flops it judges do not exist)
-     - ``make test`` also runs the second configuration and fails unless it
-       ends SIGNOFF PASS. The CI budget gets a line for it.
-     - brief:config:zidra_skew
+     - corners in place, rows not built yet (the flip-flops they judge do
+       not exist)
+     - The skewed and leaky corners are [[corner]] entries of the one locked
+       configuration, so every ``signoff run`` judges the write and
+       retention rows at them. A second configuration was dropped, because
+       signoff refuses one without a typical and a slow corner.
+     - zidra:spec:dice_write_margin, zidra:spec:dice_clk_high_retention,
+       brief:row:dffms_write_levels
    * - The glitch sensor misses a short pulse that follows an edge by just
        more than the window, because Md has not yet reached its rail.
      - not built yet
