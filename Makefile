@@ -12,10 +12,13 @@ CELLS := zi_inv_1 zi_tie zi_tap zi_fill_1 zi_fill_2
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=cells/%.cdl)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(foreach corner,tt_3p30V_25C ss_3p00V_125C ff_3p60V_m40C,build/lib/zidra_$(corner).lib)
+TYPICAL := build/lib/zidra_tt_3p30V_25C.lib
+CHAR := $(wildcard zidra/char/*.py)
 
-.PHONY: all venv gds extract lef verilog views test pytest signoff clean
+.PHONY: all venv gds extract lef lib verilog views test pytest signoff clean
 
-all: gds extract lef verilog
+all: gds extract lef lib verilog
 
 venv: $(VENV_STAMP)
 
@@ -44,14 +47,24 @@ lef: build/lef/zidra.lef
 build/lef/zidra.lef: $(GDS) $(CDL) zidra/views/lef.py zidra/template.py | venv
 	$(RUN) -m zidra.views.lef --gds build/gds --cdl cells --out $@ $(CELLS)
 
+lib: $(LIBS)
+
+# run folders lie under $$ZIDRA_RUNS (default $$TMPDIR/zidra-runs), outside build/, and are
+# named after this checkout so that two checkouts never share one
+RUN_NAME := make-$(shell echo $(CURDIR) | sha1sum | cut -c1-8)
+
+$(LIBS) &: $(EXTRACTED) $(GDS) $(CHAR) signoff/zidra.limits.toml | venv
+	$(RUN) -m zidra.char.characterise --out build/lib --report build/char --run $(RUN_NAME) $(CELLS)
+
 verilog: build/verilog/zidra.v
 
-build/verilog/zidra.v: zidra/views/verilog.py $(CELLS:%=zidra/cells/%.py) | venv
-	$(RUN) -m zidra.views.verilog --out $@ $(CELLS)
+build/verilog/zidra.v: zidra/views/verilog.py $(TYPICAL) $(CELLS:%=zidra/cells/%.py) | venv
+	$(RUN) -m zidra.views.verilog --liberty $(TYPICAL) --out $@ $(CELLS)
 
 # copies the rebuilt views over the committed ones; signoff's rebuilt check compares the two
-views: lef verilog
+views: lef lib verilog
 	cp build/lef/zidra.lef lef/zidra.lef
+	cp $(LIBS) lib/
 	cp build/verilog/zidra.v verilog/zidra.v
 
 test: all pytest signoff

@@ -1,0 +1,307 @@
+======================
+Zidra characterisation
+======================
+
+Zidra's Liberty is measured by the project's own ngspice runs on the
+netlists that ``signoff extract`` writes into ``build/extracted/``. These are
+the netlists that signoff simulates in its logic and arcs checks, so the
+tables and signoff's fresh runs see the same devices and the same wiring
+capacitance. ``make lib`` runs ``zidra.char.characterise``, which writes one
+Liberty file for each characterised corner into ``build/lib/`` and a JSON
+summary of every figure into ``build/char/``. ``make views`` copies the
+Liberty files to ``lib/``, where they are committed. signoff's rebuilt check
+compares the committed and the rebuilt files.
+
+
+Corners
+=======
+
+The model sections are those that signoff loads for the same corner:
+``mos_<process>`` from cornerMOShv.lib and cornerMOSlv.lib, res_typ, cap_typ,
+hbt_typ and the matching diode section, with the kit's .spiceinit and its
+OSDI models. Corners are read from ``signoff/zidra.limits.toml``, so a corner
+has one definition in the project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Liberty
+   * - tt
+     - mos_tt
+     - 3.3
+     - 25
+     - ``lib/zidra_tt_3p30V_25C.lib``
+   * - ss
+     - mos_ss
+     - 3.0
+     - 125
+     - ``lib/zidra_ss_3p00V_125C.lib``
+   * - ff
+     - mos_ff
+     - 3.6
+     - -40
+     - ``lib/zidra_ff_3p60V_m40C.lib``
+
+The six skewed and leaky corners of the limits file have no Liberty. signoff
+runs the logic check at all nine, and their specification rows are judged by
+their own benches.
+
+
+Runs
+====
+
+Every ngspice run is one process with one thread (``set num_threads=1``) in
+a folder of its own under ``$ZIDRA_RUNS/RUN/CORNER/JOB``. ``$ZIDRA_RUNS``
+defaults to ``$TMPDIR/zidra-runs`` and must lie outside ``build/``, because
+every signoff fault copies the build. ``make lib`` names its run after a hash
+of the checkout's path, so that two checkouts never share a folder. A pool of as many workers as the
+process may use (``nproc``) runs the jobs. One job is one input edge at one
+input slew, and it runs the five loads as five transients in one ngspice
+process. Every limit is a count: five slews, five loads, one operating point
+for each input state. No run is stopped on time.
+
+A job fails, and ``make lib`` fails with it, when ngspice exits with a
+non-zero status, when its output holds an error or a failed measure, when a
+measure that the job asked for is missing or is not a number, or when the
+output has not settled within 2% of its rail at the end of the transient.
+A leakage that flows back into the supply by more than 1 fW also fails.
+Smaller negative leakage is read as zero, which is the case for zi_tie,
+whose junctions all sit at zero bias.
+
+
+Measurements
+============
+
+The Liberty thresholds and the input waveform match what the figures mean,
+so that a table entry and a fresh simulation of the same point agree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Definition
+   * - Input edge
+     - a straight ramp from rail to rail, whose full swing lasts the input
+       slew divided by 0.6, so that its 20% to 80% time equals the slew
+   * - Delay
+     - 50% of VDD on the input to 50% on the output
+       (``input_threshold_pct_*`` and ``output_threshold_pct_*`` are 50)
+   * - Output slew
+     - 20% to 80% of VDD on the output, unscaled
+       (``slew_lower_threshold_pct_*`` 20, ``slew_upper_threshold_pct_*`` 80,
+       ``slew_derate_from_library`` 1)
+   * - Pin capacitance
+     - charge delivered by the input source from the start of the edge until
+       the output has settled, divided by VDD, at the centre point of the
+       grid (300 ps, 30 fF); ``rise_capacitance`` and ``fall_capacitance``
+       are the two input edges and ``capacitance`` their mean
+   * - Leakage
+     - VDD times the supply current at a DC operating point, for every input
+       state; ``cell_leakage_power`` is their mean
+   * - Internal energy
+     - energy from VDD from the start of the input edge until the output has
+       settled, less the leakage over that time, and less the load's
+       C·VDD² where the output rises; ``rise_power`` and ``fall_power`` are
+       indexed by the output edge
+
+A delay can be negative at a slow input ramp and a light load, because the
+switching point of zi_inv_1 lies below mid-rail (its PMOS is the weaker
+device). Such entries are kept. The output fall of zi_inv_1 draws charge
+back into VDD through the PMOS gate capacitance as the input rises, so its
+``fall_power`` is negative and the sum of rise and fall is the energy of one
+cycle.
+
+Where a cell has several side states for an arc, every state is simulated,
+and each table point takes the delay, slew and energy of the state with the
+greatest delay. The tables then carry no ``when``, and signoff's arcs check
+compares each delay with the slowest side state.
+
+
+Index grid
+==========
+
+Every delay, slew and energy table is 5 by 5 and uses one grid at all three
+corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Index
+     - Points
+     - Reason
+   * - Input slew (ns)
+     - 0.02, 0.08, 0.3, 1.0, 3.5
+     - from the fastest output edge at ff (11 ps for zi_inv_1 at 2 fF) to
+       the slowest at ss (3.2 to 3.3 ns for zi_inv_1 rising into 200 fF),
+       both from run char-r2, with the points closer at the fast end, where
+       delay bends most against input slew
+   * - Load (pF)
+     - 0.002, 0.01, 0.03, 0.08, 0.2
+     - from a bare output through sixteen zi_inv_1 inputs (5 fF each, 80 fF)
+       to about 120 fF more of block wiring; delay is close to linear in
+       load, so the points are spread geometrically
+
+The largest load is each output's ``max_capacitance``, and the largest slew
+is ``default_max_transition`` and each pin's ``max_transition``.
+
+
+Verilog timing
+==============
+
+``zidra.views.verilog`` reads the typical Liberty that ``make lib`` has just
+written and gives every combinational arc a specify path. Its rise and fall
+delays are the ``cell_rise`` and ``cell_fall`` entries at the second slew
+and the second load (80 ps, 10 fF), rounded to 1 ps. A non-positive delay
+at that point stops the generator, because a Verilog path delay can't hold
+it.
+
+
+Results
+=======
+
+The figures below are from run char-r2, whose Liberty files are identical
+to the committed ones.
+
+.. list-table:: zi_inv_1
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Input capacitance of A (fF)
+     - 5.04
+     - 4.83
+     - 5.28
+   * - Leakage with A low (pW)
+     - 0.44
+     - 29.0
+     - 0.04
+   * - Leakage with A high (pW)
+     - 0.44
+     - 63.7
+     - 2.20
+   * - Rise delay at 80 ps, 10 fF (ps)
+     - 121
+     - 175
+     - 93
+   * - Fall delay at 80 ps, 10 fF (ps)
+     - 60
+     - 80
+     - 46
+   * - Rise slew at 80 ps, 10 fF (ps)
+     - 117
+     - 187
+     - 81
+   * - Fall slew at 80 ps, 10 fF (ps)
+     - 52
+     - 67
+     - 46
+   * - Rise plus fall energy at 20 ps, 2 fF (fJ)
+     - 24.5
+     - 21.7
+     - 28.7
+
+The kit's sg13g2_inv_1 is a 1.2 V thin-oxide cell, so the comparison below
+shows the price of the 3.3 V thick-oxide devices rather than a choice
+between the two. Delays and energy are interpolated bilinearly in each
+library's tables at the kit's grid point of 96.6 ps and 23.4 fF.
+
+.. list-table:: zi_inv_1 at tt against sg13g2_inv_1 at its typical corner (1.2 V, 25 C)
+   :header-rows: 1
+
+   * - Figure
+     - zi_inv_1
+     - sg13g2_inv_1
+   * - Area (um²)
+     - 7.86
+     - 5.44
+   * - Input capacitance (fF)
+     - 5.04
+     - 2.87
+   * - Leakage, mean of states (pW)
+     - 0.44
+     - 63.0
+   * - Rise delay (ps)
+     - 224
+     - 127
+   * - Fall delay (ps)
+     - 101
+     - 118
+   * - Rise plus fall internal energy (fJ)
+     - 31.5
+     - 3.5
+
+
+Second measurements
+===================
+
+Each kind of figure is measured once more at one point by a hand-written
+deck in ``tests/cases/crosscheck/`` or by a hand calculation, on the same
+extracted netlist of zi_inv_1. ``tests/test_char_crosscheck.py`` runs these
+comparisons in every ``make test``. The figures below are from its run on
+the committed netlists and grid. The tolerances catch a factor of two, a
+swapped edge and swapped state labels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 24 16 20
+
+   * - Figure
+     - Point
+     - Second measurement
+     - Characterised
+     - Agreement
+   * - Pin capacitance of A
+     - 300 ps, 30 fF, tt
+     - 5.036 fF, small-signal AC input current at 100 kHz integrated over
+       331 bias points from 0 V to VDD (``inv_cin_ac.sp``)
+     - 5.037 fF rise, 5.036 fF fall
+     - within 1%
+   * - Pin capacitance of A
+     - tt
+     - 6.92 fF, oxide capacitance of both gates plus overlap and the
+       extracted wiring of A, by hand
+     - 5.037 fF
+     - ratio 0.73, bound 0.55 to 1.0
+   * - Rise plus fall energy
+     - 20 ps, 200 fF, tt
+     - 34.65 fJ, the output's own switched capacitance (3.18 fF from an AC
+       sweep, ``inv_cout_ac.sp``) times VDD²
+     - 34.11 fJ
+     - within 5%
+   * - Rise and fall delay
+     - 80 ps, 30 fF, tt
+     - 265.3 ps and 117.1 ps (``inv_delay_tt.sp``, its own source, load and
+       measures)
+     - 265.4 ps and 117.1 ps
+     - within 3%; rise is 2.3 times fall, so a swapped edge fails
+   * - Rise and fall slew
+     - 80 ps, 30 fF, tt
+     - 318.8 ps and 119.0 ps (same deck)
+     - 319.7 ps and 119.2 ps
+     - within 3%
+   * - Leakage, A low and A high
+     - ss
+     - 29.00 pW and 63.74 pW, mean supply current of a transient before and
+       after an input edge (``inv_leakage_ss.sp``)
+     - 29.00 pW and 63.74 pW
+     - within 2%; the states differ by 2.2 times
+   * - Fall and rise delay
+     - 20 ps, 200 fF, tt
+     - 570 ps and 1391 ps, 0.69 R C with R = 0.75 VDD / I_on from a DC run
+       of each device (``inv_on_current_tt.sp``)
+     - 585 ps and 1458 ps
+     - within 25%
+
+At the lightest load (20 ps, 2 fF) the fast input kicks the output about
+0.3 V past each rail through the gate-drain capacitance, and the devices
+return that charge to the supplies. The sum of rise and fall energy there is
+24.5 fJ, 0.71 of C·VDD², and the test holds it between 0.5 and 1.0 of that
+figure.

@@ -1,0 +1,3 @@
+[[corner]
+name = "tt"
+process = "tt

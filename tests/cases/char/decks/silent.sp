@@ -1,0 +1,8 @@
+* prints no measure
+v1 a 0 1
+r1 a 0 1k
+.control
+op
+quit
+.endc
+.end

@@ -16,7 +16,9 @@ On a fresh machine two commands build and test the library:
 `make` creates a Python venv outside the repository (`$ZIDRA_VENV`, by
 default `~/.cache/zidra/venv`, or under `$XDG_CACHE_HOME` where that is set),
 installs the pinned packages of `pyproject.toml` into it, and builds the
-layouts, extracted netlists, LEF and Verilog into `build/`. `make test` runs
+layouts, extracted netlists, LEF, Liberty and Verilog into `build/`. The
+ngspice runs of the characterisation work in folders under `$ZIDRA_RUNS`
+(by default `$TMPDIR/zidra-runs`), outside the repository's `build/`. `make test` runs
 the pytest tests and then `signoff run signoff/zidra.toml`, and prints
 `signoff/pending` first.
 
@@ -31,7 +33,9 @@ not signed off.
 
 ## Committed views
 
-`lef/zidra.lef` and `verilog/zidra.v` are written from the generated
-layouts and the cells' function tables. After a change to a cell, run
-`make views` and commit both files; signoff's `rebuilt` check compares them
-with the ones that `make` writes into `build/`.
+`lef/zidra.lef` is written from the generated layouts, `lib/zidra_*.lib`
+from the project's ngspice characterisation of the extracted netlists
+(`doc/characterisation.rst`), and `verilog/zidra.v` from the cells' function
+tables and the typical Liberty. After a change to a cell, run `make views`
+and commit all of them; signoff's `rebuilt` check compares them with the
+ones that `make` writes into `build/`.
