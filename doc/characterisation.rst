@@ -242,8 +242,9 @@ library's tables at the kit's grid point of 96.6 ps and 23.4 fF.
 Second measurements
 ===================
 
-Each kind of figure is measured once more at one point by a hand-written
-deck in ``tests/cases/crosscheck/`` or by a hand calculation, on the same
+Each kind of figure is measured once more at one point, by a deck of its
+own in ``tests/cases/crosscheck/`` that shares no code with the
+characteriser or by a calculation from the model card, on the same
 extracted netlist of zi_inv_1. ``tests/test_char_crosscheck.py`` runs these
 comparisons in every ``make test``. The figures below are from its run on
 the committed netlists and grid. The tolerances catch a factor of two, a
@@ -267,7 +268,7 @@ swapped edge and swapped state labels.
    * - Pin capacitance of A
      - tt
      - 6.92 fF, oxide capacitance of both gates plus overlap and the
-       extracted wiring of A, by hand
+       extracted wiring of A, from toxo and lov of the model card
      - 5.037 fF
      - ratio 0.73, bound 0.55 to 1.0
    * - Rise plus fall energy

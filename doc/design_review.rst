@@ -92,7 +92,10 @@ Findings of the design review
        charges, Monte Carlo only for the three brief figures, studies in
        ``make study``, venv and run folders outside build/, and the budget
        measured again on two cores
-     - pending: brief:study:ci_budget
+     - ``doc/ci_budget.rst``: runs ci-2c-1 (each make step on two cores)
+       and ci-2c-2 (``.ci/run`` whole on two cores, 83 s) on a fresh clone
+       with an empty HOME. Later cells and studies measure their steps
+       again.
    * - R9
      - one minimum inverter on P only moves the PUF decision to about
        -0.5 V, so every sample gives Q = 0

@@ -139,7 +139,7 @@ def test_energy_at_fastest_slew_matches_switched_charge(typical, tmp_path):
     assert 0.5*switched < total < switched
 
 
-def test_delay_and_transition_match_hand_deck(typical, delay_deck):
+def test_delay_and_transition_match_own_deck(typical, delay_deck):
     timing = typical.timings[0]
     row, column = grid_point(80e-12, 30e-15)
 
@@ -153,7 +153,7 @@ def test_delay_and_transition_match_hand_deck(typical, delay_deck):
     assert delay_deck["srise"] > 1.5*timing.fall.slew[row, column]
 
 
-def test_edge_energies_match_hand_deck(typical, delay_deck):
+def test_edge_energies_match_own_deck(typical, delay_deck):
     timing = typical.timings[0]
     row, column = grid_point(80e-12, 30e-15)
     load = 30e-15

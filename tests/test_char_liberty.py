@@ -137,7 +137,7 @@ def test_library_round_trips_through_write_and_read(tmp_path):
     assert liberty.unquote(timing["related_pin"]) == "A"
 
 
-def test_read_of_a_hand_written_library():
+def test_read_of_a_written_case_library():
     group = liberty.read(CASES/"inv.lib")
 
     assert cell(group, "zi_inv_1")["area"] == pytest.approx(7.8624)

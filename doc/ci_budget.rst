@@ -1,0 +1,66 @@
+=========
+CI budget
+=========
+
+CI must finish within 60 minutes on a machine with two cores, and the
+project's goal is 45 minutes. The figures below are measured, not
+estimated. They replace the estimate of the plan for the steps that exist
+now, and every later cell, block or study item measures them again.
+
+
+Measured runs
+=============
+
+Both runs used a fresh clone of commit e54ba97 (zi_inv_1, zi_tie, zi_tap,
+zi_fill_1 and zi_fill_2, Liberty at tt, ss and ff), an empty ``HOME``, so
+that the venv was built from nothing, and ``taskset -c 0,1``.
+
+Run ci-2c-1 timed the make targets one after another in the order that
+``make`` and ``make test`` run them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Target
+     - Time (s)
+   * - venv with the pinned packages
+     - ``make venv``
+     - 34.4
+   * - layouts
+     - ``make gds``
+     - 1.9
+   * - extraction (``signoff extract``)
+     - ``make extract``
+     - 1.8
+   * - LEF
+     - ``make lef``
+     - 1.8
+   * - characterisation and Liberty, three corners
+     - ``make lib``
+     - 7.6
+   * - Verilog with specify delays
+     - ``make verilog``
+     - 2.5
+   * - pytest, 273 tests
+     - ``make pytest``
+     - 6.6
+   * - ``signoff run signoff/zidra.toml``
+     - ``make signoff``
+     - 22.6
+   * - total
+     -
+     - 79.1
+
+Run ci-2c-2 ran ``.ci/run`` whole. It took 83 s from start to end, and its
+signoff run ended SIGNOFF OPEN with only the routed and spec items open.
+The lock item was not applicable there, because a clone outside the working
+tree has no ``../shared/lock``.
+
+The characterisation of zi_inv_1 is 30 ngspice jobs of five transients each
+(two input edges, five slews, three corners) and three operating points
+for each of the two logic cells. It uses 7.6 s of the 45-minute goal. The
+venv takes the largest share today. Setup and hold tables, critical
+charges and the Monte Carlo rows, which the plan prices at most of the
+budget, come with the flip-flop, block and hardening items, and each of
+them measures its own steps on two cores.
