@@ -7,3 +7,9 @@ def module(name: str):
     if name not in CELLS:
         raise KeyError(f"no generator for cell '{name}'; known cells: {', '.join(CELLS)}")
     return importlib.import_module(f"{__name__}.{name}")
+
+
+def signals(pins, function: dict[str, str]) -> tuple[list[str], list[str]]:
+    """Inputs and outputs among a cell's pins, in pin order; supplies are neither."""
+    pins = [pin for pin in pins if pin not in ("VDD", "VSS")]
+    return [pin for pin in pins if pin not in function], [pin for pin in pins if pin in function]

@@ -32,9 +32,7 @@ def leakage_power(value: float, label: str) -> float:
 
 def describe(name: str, extracted: Path) -> bench.Cell:
     module = cells.module(name)
-    pins = [pin for pin in module.PINS.values() if pin not in ("VDD", "VSS")]
-    outputs = [pin for pin in pins if pin in module.FUNCTION]
-    inputs = [pin for pin in pins if pin not in module.FUNCTION]
+    inputs, outputs = cells.signals(module.PINS.values(), module.FUNCTION)
     netlist = Path(extracted)/f"{name}.spice"
     return bench.Cell(name, bench.subckt_ports(netlist, name), inputs, outputs, dict(module.FUNCTION), netlist)
 

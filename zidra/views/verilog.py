@@ -40,8 +40,7 @@ def expression(function: str, inputs: list[str]) -> str:
 
 def module(name: str, pins: list[str], function: dict[str, str],
            delays: dict[tuple[str, str], tuple[float, float]] | None = None) -> str:
-    outputs = [pin for pin in pins if pin in function]
-    inputs = [pin for pin in pins if pin not in function and pin not in ("VDD", "VSS")]
+    inputs, outputs = cells.signals(pins, function)
     ports = inputs + outputs
     lines = ["`celldefine", f"module {name} ({', '.join(ports)});" if ports else f"module {name} ();"]
     lines += [f"  input {pin};" for pin in inputs]
@@ -88,10 +87,9 @@ def library(names, typical: Path | None = None) -> str:
     parts = [HEADER.format(liberty=Path(typical).name if typical else "none")]
     for name in names:
         cell = cells.module(name)
-        if typical and cell.FUNCTION and any(pin not in cell.FUNCTION and pin not in ("VDD", "VSS")
-                                             for pin in cell.PINS.values()) and name not in delays:
+        inputs, _ = cells.signals(cell.PINS.values(), cell.FUNCTION)
+        if typical and cell.FUNCTION and inputs and name not in delays:
             raise VerilogError(f"{name} has inputs but no cell in {typical}")
-        inputs = [pin for pin in cell.PINS.values() if pin not in cell.FUNCTION and pin not in ("VDD", "VSS")]
         if typical and logic.arcs(cell.FUNCTION, inputs) and not delays.get(name):
             raise VerilogError(f"{name} has combinational arcs but its cell in {typical} has no timing")
         parts.append(module(name, list(cell.PINS.values()), cell.FUNCTION, delays.get(name)))
