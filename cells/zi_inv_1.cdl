@@ -1,6 +1,6 @@
 * zi_inv_1: Y = !A
 .SUBCKT zi_inv_1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
-MN0 Y A VSS VSS sg13_hv_nmos m=1 w=1.12u l=0.45u ng=1
-MP0 Y A VDD VDD sg13_hv_pmos m=1 w=1.12u l=0.45u ng=1
+MN0 Y A VSS VSS sg13_hv_nmos m=1 w=1.32u l=0.45u ng=1
+MP0 Y A VDD VDD sg13_hv_pmos m=1 w=1.135u l=0.45u ng=1
 .ENDS

@@ -139,13 +139,14 @@ corners.
      - 0.02, 0.08, 0.3, 1.0, 3.5
      - from the fastest output edge at ff (11 ps for zi_inv_1 at 2 fF) to
        the slowest at ss (3.2 to 3.3 ns for zi_inv_1 rising into 200 fF),
-       both from run char-r2, with the points closer at the fast end, where
+       both from run char-r3, with the points closer at the fast end, where
        delay bends most against input slew
    * - Load (pF)
      - 0.002, 0.01, 0.03, 0.08, 0.2
-     - from a bare output through sixteen zi_inv_1 inputs (5 fF each, 80 fF)
-       to about 120 fF more of block wiring; delay is close to linear in
-       load, so the points are spread geometrically
+     - from a bare output through about fifteen zi_inv_1 inputs (5.5 fF each
+       at tt in run char-r3, 80 fF) to about 120 fF more of block wiring;
+       delay is close to linear in load, so the points are spread
+       geometrically
 
 The largest load is each output's ``max_capacitance``, and the largest slew
 is ``default_max_transition`` and each pin's ``max_transition``.
@@ -165,7 +166,7 @@ it.
 Results
 =======
 
-The figures below are from run char-r2, whose Liberty files are identical
+The figures below are from run char-r3, whose Liberty files are identical
 to the committed ones.
 
 .. list-table:: zi_inv_1
@@ -176,42 +177,43 @@ to the committed ones.
      - ss
      - ff
    * - Input capacitance of A (fF)
-     - 5.04
-     - 4.83
-     - 5.28
+     - 5.52
+     - 5.29
+     - 5.79
    * - Leakage with A low (pW)
-     - 0.44
-     - 29.0
+     - 0.52
+     - 33.7
      - 0.04
    * - Leakage with A high (pW)
-     - 0.44
-     - 63.7
-     - 2.20
+     - 0.45
+     - 64.5
+     - 2.23
    * - Rise delay at 80 ps, 10 fF (ps)
-     - 121
-     - 175
-     - 93
+     - 122
+     - 176
+     - 94
    * - Fall delay at 80 ps, 10 fF (ps)
-     - 60
-     - 80
-     - 46
+     - 53
+     - 73
+     - 40
    * - Rise slew at 80 ps, 10 fF (ps)
      - 117
-     - 187
-     - 81
+     - 186
+     - 80
    * - Fall slew at 80 ps, 10 fF (ps)
-     - 52
-     - 67
-     - 46
+     - 48
+     - 59
+     - 43
    * - Rise plus fall energy at 20 ps, 2 fF (fJ)
-     - 24.5
-     - 21.7
-     - 28.7
+     - 26.4
+     - 23.4
+     - 31.0
 
 The kit's sg13g2_inv_1 is a 1.2 V thin-oxide cell, so the comparison below
 shows the price of the 3.3 V thick-oxide devices rather than a choice
 between the two. Delays and energy are interpolated bilinearly in each
-library's tables at the kit's grid point of 96.6 ps and 23.4 fF.
+library's tables at the kit's grid point of 96.6 ps and 23.4 fF. The
+figures of zi_inv_1 are from run char-r3.
 
 .. list-table:: zi_inv_1 at tt against sg13g2_inv_1 at its typical corner (1.2 V, 25 C)
    :header-rows: 1
@@ -220,22 +222,22 @@ library's tables at the kit's grid point of 96.6 ps and 23.4 fF.
      - zi_inv_1
      - sg13g2_inv_1
    * - Area (um²)
-     - 7.86
+     - 6.65
      - 5.44
    * - Input capacitance (fF)
-     - 5.04
+     - 5.52
      - 2.87
    * - Leakage, mean of states (pW)
-     - 0.44
+     - 0.48
      - 63.0
    * - Rise delay (ps)
      - 224
      - 127
    * - Fall delay (ps)
-     - 101
+     - 89
      - 118
    * - Rise plus fall internal energy (fJ)
-     - 31.5
+     - 34.1
      - 3.5
 
 
@@ -246,8 +248,9 @@ Each kind of figure is measured once more at one point, by a deck of its
 own in ``tests/cases/crosscheck/`` that shares no code with the
 characteriser or by a calculation from the model card, on the same
 extracted netlist of zi_inv_1. ``tests/test_char_crosscheck.py`` runs these
-comparisons in every ``make test``. The figures below are from its run on
-the committed netlists and grid. The tolerances catch a factor of two, a
+comparisons in every ``make test``. The figures below are from these
+comparisons on the netlists and grid of run char-r3, and the characterised
+figures are those of char-r3. The tolerances catch a factor of two, a
 swapped edge and swapped state labels.
 
 .. list-table::
@@ -261,48 +264,49 @@ swapped edge and swapped state labels.
      - Agreement
    * - Pin capacitance of A
      - 300 ps, 30 fF, tt
-     - 5.036 fF, small-signal AC input current at 100 kHz integrated over
+     - 5.518 fF, small-signal AC input current at 100 kHz integrated over
        331 bias points from 0 V to VDD (``inv_cin_ac.sp``)
-     - 5.037 fF rise, 5.036 fF fall
+     - 5.519 fF rise, 5.518 fF fall
      - within 1%
    * - Pin capacitance of A
      - tt
-     - 6.92 fF, oxide capacitance of both gates plus overlap and the
+     - 7.57 fF, oxide capacitance of both gates plus overlap and the
        extracted wiring of A, from toxo and lov of the model card
-     - 5.037 fF
+     - 5.519 fF
      - ratio 0.73, bound 0.55 to 1.0
    * - Rise plus fall energy
      - 20 ps, 200 fF, tt
-     - 34.65 fJ, the output's own switched capacitance (3.18 fF from an AC
+     - 38.25 fJ, the output's own switched capacitance (3.51 fF from an AC
        sweep, ``inv_cout_ac.sp``) times VDD²
-     - 34.11 fJ
+     - 37.51 fJ
      - within 5%
    * - Rise and fall delay
      - 80 ps, 30 fF, tt
-     - 265.3 ps and 117.1 ps (``inv_delay_tt.sp``, its own source, load and
+     - 264.3 ps and 103.1 ps (``inv_delay_tt.sp``, its own source, load and
        measures)
-     - 265.4 ps and 117.1 ps
-     - within 3%; rise is 2.3 times fall, so a swapped edge fails
+     - 264.5 ps and 103.0 ps
+     - within 3%; rise is 2.6 times fall, so a swapped edge fails
    * - Rise and fall slew
      - 80 ps, 30 fF, tt
-     - 318.8 ps and 119.0 ps (same deck)
-     - 319.7 ps and 119.2 ps
+     - 315.8 ps and 101.9 ps (same deck)
+     - 316.7 ps and 102.1 ps
      - within 3%
    * - Leakage, A low and A high
      - ss
-     - 29.00 pW and 63.74 pW, mean supply current of a transient before and
+     - 33.73 pW and 64.50 pW, mean supply current of a transient before and
        after an input edge (``inv_leakage_ss.sp``)
-     - 29.00 pW and 63.74 pW
-     - within 2%; the states differ by 2.2 times
+     - 33.73 pW and 64.50 pW
+     - within 2%; the states differ by 1.9 times
    * - Fall and rise delay
      - 20 ps, 200 fF, tt
-     - 570 ps and 1391 ps, 0.69 R C with R = 0.75 VDD / I_on from a DC run
+     - 482 ps and 1372 ps, 0.69 R C with R = 0.75 VDD / I_on from a DC run
        of each device (``inv_on_current_tt.sp``)
-     - 585 ps and 1458 ps
+     - 496 ps and 1442 ps
      - within 25%
 
 At the lightest load (20 ps, 2 fF) the fast input kicks the output about
-0.3 V past each rail through the gate-drain capacitance, and the devices
-return that charge to the supplies. The sum of rise and fall energy there is
-24.5 fJ, 0.71 of C·VDD², and the test holds it between 0.5 and 1.0 of that
-figure.
+0.3 V past each rail through the gate-drain capacitance (to 3.60 V and
+-0.28 V at tt on the netlist of run char-r3), and the devices return that
+charge to the supplies. The sum of rise and fall energy there is 26.4 fJ in
+run char-r3, 0.69 of C·VDD², and the test holds it between 0.5 and 1.0 of
+that figure.

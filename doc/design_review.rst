@@ -5,9 +5,10 @@ Design review
 A design review of the Zidra plan was held before any design work. The
 twelve findings of that review are recorded in the Design review of the
 Zidra plan, and each of their fixes is part of the Zidra architecture. A
-second review of the plan added four further cases. This document lists
-every finding with the check, test or pending row that covers it in the
-project.
+second review of the plan added four further cases, and a review of the
+template change from the 5.46 um row to the 4.62 um row added five more.
+This document lists every finding with the check, test or pending row that
+covers it in the project.
 
 No failing case in either table was simulated in this issue. The voltages,
 charges and times in them are the figures given by the reviews. A finding
@@ -43,9 +44,9 @@ Findings of the design review
        of zi_tap
      - ``ZiFrame`` in ``zidra/template.py`` draws pSD from the NWell edge up.
        Covered by signoff's drc, lvs and abutment checks on zi_inv_1, zi_tie
-       and zi_tap (``make test``) and by the pytest test that the pSD of
-       zi_inv_1 lies wholly at or above the NWell edge
-       (``tests/test_template.py``).
+       and zi_tap (``make test``) and by the pytest tests that the pSD of
+       zi_inv_1 and zi_tie is one box from the NWell edge up and that the
+       pSD of zi_tap covers only its p-tap (``tests/test_template.py``).
    * - R3
      - the DICE numbering widened B's NMOS, the device that M7 must beat when
        writing 0
@@ -180,3 +181,60 @@ that the part must meet when it is built.
        from the last inverter on the side of P. The ones-fraction row runs at
        no load and at the largest load.
      - brief:review2:puf_output_load
+
+
+Review of the template change
+=============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - the key cell's wide devices split into about 44 fingers on the
+       4.62 um row, and a 100 ns transient takes about twice as long as the
+       budget priced
+     - high
+     - strikes of one sample share a transient where the state allows, and
+       the CI budget is measured on the finger-split netlist with each new
+       cell
+     - pending: brief:cell:zi_dicetspc_1, brief:row:dice_qcrit. The budget in
+       ``doc/ci_budget.rst`` was measured before the key cell exists.
+   * - U2
+     - signoff's routed check leaves density out, and a probe block failed
+       M1.j and eight other density rules
+     - high
+     - the block is filled with the kit's filler scripts, and a project
+       check runs the kit's density rules on the filled GDS
+     - pending: zidra:routed, brief:check:block_density
+   * - U3
+     - one followpins width for unequal rails; at 1.22 um the VSS stripe
+       comes 0.21 um from cell Metal1 (M1.e asks 0.22 um)
+     - medium
+     - followpins 1.20 um, twice the VSS rail, inside the merged VDD rail
+     - ``template.FOLLOWPIN_WIDTH`` and ``doc/template.rst`` (Block rules).
+       The pytest tests place 1.20 um stripes on both row edges of zi_inv_1
+       and zi_tie and measure 0.22 um to the pin bars, and 0.215 um for a
+       stripe 0.01 um wider (``tests/test_template.py``). The block itself
+       is pending under zidra:routed.
+   * - U4
+     - boundary-row taps 17.28 um apart leave no room for the key cell,
+       which needs about 27 um
+     - medium
+     - widest cell 34.56 um, and boundary-row taps at the inner pitch
+     - ``template.WIDEST_CELL``, which the LEF writer enforces, with pytest
+       cases at 34.56 um and one site wider (``tests/test_lef.py``). The
+       boundary-row pitch is pending under zidra:routed.
+   * - U5
+     - the glitch sensor's 16 um² MOS capacitor at L = 0.45 um needs 27
+       fingers and about nine times the overlap capacitance
+     - medium
+     - the capacitor is the template's one stated exception, about 4 um
+       long, drawn with klayout.db and noted in the datasheet
+     - ``doc/template.rst`` (Devices). The cell is pending:
+       brief:cell:zi_setdet_1, brief:row:setdet_window.

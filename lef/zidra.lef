@@ -5,14 +5,14 @@ DIVIDERCHAR "/" ;
 SITE ZiSite
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.480 BY 5.460 ;
+  SIZE 0.480 BY 4.620 ;
 END ZiSite
 
 MACRO zi_inv_1
   CLASS CORE ;
   FOREIGN zi_inv_1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 1.440 BY 5.460 ;
+  SIZE 1.440 BY 4.620 ;
   SYMMETRY X Y ;
   SITE ZiSite ;
   PIN A
@@ -20,7 +20,7 @@ MACRO zi_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.440 0.360 4.020 ;
+        RECT 0.135 0.820 0.360 3.615 ;
     END
   END A
   PIN Y
@@ -28,7 +28,7 @@ MACRO zi_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.980 1.440 1.305 4.020 ;
+        RECT 0.980 0.820 1.305 3.615 ;
     END
   END Y
   PIN VDD
@@ -37,7 +37,7 @@ MACRO zi_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.240 1.440 5.460 ;
+        RECT 0.000 3.835 1.440 4.620 ;
     END
   END VDD
   PIN VSS
@@ -46,7 +46,7 @@ MACRO zi_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 1.440 1.220 ;
+        RECT 0.000 0.000 1.440 0.600 ;
     END
   END VSS
 END zi_inv_1
@@ -55,7 +55,7 @@ MACRO zi_tie
   CLASS CORE ;
   FOREIGN zi_tie 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 1.440 BY 5.460 ;
+  SIZE 1.440 BY 4.620 ;
   SYMMETRY X Y ;
   SITE ZiSite ;
   PIN HI
@@ -63,7 +63,7 @@ MACRO zi_tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.135 1.440 0.360 4.020 ;
+        RECT 0.135 0.820 0.360 3.615 ;
     END
   END HI
   PIN LO
@@ -71,7 +71,7 @@ MACRO zi_tie
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.980 1.440 1.305 4.020 ;
+        RECT 0.980 0.820 1.305 3.615 ;
     END
   END LO
   PIN VDD
@@ -80,7 +80,7 @@ MACRO zi_tie
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.240 1.440 5.460 ;
+        RECT 0.000 3.835 1.440 4.620 ;
     END
   END VDD
   PIN VSS
@@ -89,7 +89,7 @@ MACRO zi_tie
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 1.440 1.220 ;
+        RECT 0.000 0.000 1.440 0.600 ;
     END
   END VSS
 END zi_tie
@@ -98,7 +98,7 @@ MACRO zi_tap
   CLASS CORE WELLTAP ;
   FOREIGN zi_tap 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 0.960 BY 5.460 ;
+  SIZE 0.960 BY 4.620 ;
   SYMMETRY X Y ;
   SITE ZiSite ;
   PIN VDD
@@ -107,7 +107,7 @@ MACRO zi_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.240 0.960 5.460 ;
+        RECT 0.000 3.835 0.960 4.620 ;
     END
   END VDD
   PIN VSS
@@ -116,7 +116,7 @@ MACRO zi_tap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 0.960 1.220 ;
+        RECT 0.000 0.000 0.960 0.600 ;
     END
   END VSS
 END zi_tap
@@ -125,7 +125,7 @@ MACRO zi_fill_1
   CLASS CORE SPACER ;
   FOREIGN zi_fill_1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 0.480 BY 5.460 ;
+  SIZE 0.480 BY 4.620 ;
   SYMMETRY X Y ;
   SITE ZiSite ;
   PIN VDD
@@ -134,7 +134,7 @@ MACRO zi_fill_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.240 0.480 5.460 ;
+        RECT 0.000 3.835 0.480 4.620 ;
     END
   END VDD
   PIN VSS
@@ -143,7 +143,7 @@ MACRO zi_fill_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 0.480 1.220 ;
+        RECT 0.000 0.000 0.480 0.600 ;
     END
   END VSS
 END zi_fill_1
@@ -152,7 +152,7 @@ MACRO zi_fill_2
   CLASS CORE SPACER ;
   FOREIGN zi_fill_2 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 0.960 BY 5.460 ;
+  SIZE 0.960 BY 4.620 ;
   SYMMETRY X Y ;
   SITE ZiSite ;
   PIN VDD
@@ -161,7 +161,7 @@ MACRO zi_fill_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 4.240 0.960 5.460 ;
+        RECT 0.000 3.835 0.960 4.620 ;
     END
   END VDD
   PIN VSS
@@ -170,7 +170,7 @@ MACRO zi_fill_2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 0.960 1.220 ;
+        RECT 0.000 0.000 0.960 0.600 ;
     END
   END VSS
 END zi_fill_2

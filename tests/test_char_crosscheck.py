@@ -148,7 +148,7 @@ def test_delay_and_transition_match_own_deck(typical, delay_deck):
     assert timing.rise.slew[row, column] == pytest.approx(delay_deck["srise"], rel=0.03, abs=0)
     assert timing.fall.slew[row, column] == pytest.approx(delay_deck["sfall"], rel=0.03, abs=0)
 
-    # the weak pull-up makes the rise about twice the fall, so a swapped edge cannot pass
+    # the weak pull-up makes the rise more than twice the fall, so a swapped edge cannot pass
     assert delay_deck["trise"] > 1.5*timing.fall.delay[row, column]
     assert delay_deck["srise"] > 1.5*timing.fall.slew[row, column]
 

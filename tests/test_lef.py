@@ -106,6 +106,11 @@ def too_narrow(folder, generated):
     return "zi_probe"
 
 
+def wider_than_tap_gap(folder, generated):
+    write_probe(folder, width=template.WIDEST_CELL + template.SITE_WIDTH)
+    return "zi_probe"
+
+
 def too_tall(folder, generated):
     write_probe(folder, height=template.ROW_HEIGHT + 0.005)
     return "zi_probe"
@@ -176,8 +181,9 @@ def bad_byte_in_label(folder, generated):
 REFUSED = [
     pytest.param(too_wide, r"width 1\.445 um is not a multiple", id="width-past-site"),
     pytest.param(too_narrow, r"width 1\.435 um is not a multiple", id="width-short-of-site"),
-    pytest.param(too_tall, r"height 5\.465 um", id="height-over-row"),
-    pytest.param(too_short, r"height 5\.455 um", id="height-under-row"),
+    pytest.param(wider_than_tap_gap, r"width 35\.040 um is more than the 34\.56 um", id="wider-than-tap-gap"),
+    pytest.param(too_tall, re.escape(f"height {template.ROW_HEIGHT + 0.005:.3f} um"), id="height-over-row"),
+    pytest.param(too_short, re.escape(f"height {template.ROW_HEIGHT - 0.005:.3f} um"), id="height-under-row"),
     pytest.param(no_boundary, "no cell boundary", id="no-boundary"),
     pytest.param(off_origin, "does not start at the origin", id="boundary-off-origin"),
     pytest.param(missing_layout, r"zi_probe\.gds is missing", id="missing-gds"),
@@ -259,3 +265,29 @@ def test_main_writes_the_library(generated, schematics, tmp_path):
 
     assert lef.main(["--gds", str(generated), "--cdl", str(schematics), "--out", str(out)]) == 0
     assert out.read_text() == lef.library(generated, schematics, cells.CELLS)
+
+
+def test_only_the_supplies_carry_shape_abutment(generated, schematics):
+    found = macros(lef.library(generated, schematics, cells.CELLS))
+
+    for name in cells.CELLS:
+        blocks = dict(re.findall(r"^  PIN (\S+)\n(.*?)^  END \1$", found[name], re.M | re.S))
+        shaped = sorted(pin for pin, block in blocks.items() if "SHAPE ABUTMENT ;" in block)
+        assert shaped == ["VDD", "VSS"], name
+
+
+def test_macro_accepts_the_widest_cell(tmp_path):
+    write_probe(tmp_path, width=template.WIDEST_CELL)
+    block = macros(lef.library(tmp_path, tmp_path, ["zi_probe"]))["zi_probe"]
+
+    assert size(block) == pytest.approx((template.WIDEST_CELL, template.ROW_HEIGHT))
+
+
+def test_library_takes_a_trial_row_height(tmp_path):
+    write_probe(tmp_path, height=4.20)
+    text = lef.library(tmp_path, tmp_path, ["zi_probe"], row_height=4.20)
+
+    assert f"  SIZE {template.SITE_WIDTH:.3f} BY 4.200 ;" in text
+    assert size(macros(text)["zi_probe"]) == pytest.approx((WIDTH, 4.20))
+    with pytest.raises(lef.LefError, match=r"height 4\.200 um is not the 4\.62 um row height"):
+        lef.library(tmp_path, tmp_path, ["zi_probe"])

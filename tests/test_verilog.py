@@ -175,3 +175,27 @@ def test_module_without_delays_has_no_specify_block():
 
 def test_expression_keeps_liberty_rank_of_xor_over_and():
     assert verilog.expression("A*B^C", ["A", "B", "C"]) == "(A & (B ^ C))"
+
+
+# command line
+
+def test_main_writes_into_a_folder_that_exists(tmp_path):
+    out = tmp_path/"zidra.v"
+
+    assert verilog.main(["--liberty", str(CASES/"inv.lib"), "--out", str(out)]) == 0
+    assert out.read_text() == verilog.library(list(cells.CELLS), CASES/"inv.lib")
+
+
+def test_main_creates_a_missing_folder(tmp_path):
+    out = tmp_path/"verilog"/"zidra.v"
+
+    assert verilog.main(["--liberty", str(CASES/"inv.lib"), "--out", str(out)]) == 0
+    assert out.is_file()
+
+
+def test_main_refuses_a_missing_liberty_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path/"zidra.v"
+
+    assert verilog.main(["--liberty", str(tmp_path/"none.lib"), "--out", str(out)]) == 1
+    assert capsys.readouterr().err.startswith("verilog: ")
+    assert not out.exists()

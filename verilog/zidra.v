@@ -9,7 +9,7 @@ module zi_inv_1 (A, Y);
   output Y;
   assign Y = ~A;
   specify
-    (A => Y) = (0.121, 0.060);
+    (A => Y) = (0.122, 0.053);
   endspecify
 endmodule
 `endcelldefine

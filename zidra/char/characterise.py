@@ -10,8 +10,8 @@ from zidra import cells
 from zidra.char import bench, liberty, logic, spice
 from zidra.views import lef
 
-# a zi_inv_1 input is about 5 fF, so the loads run from a bare output through sixteen such
-# inputs (80 fF) to about 120 fF more of block wiring; the slews run from the fastest edge at
+# a zi_inv_1 input is about 5.5 fF, so the loads run from a bare output through about fifteen
+# such inputs (80 fF) to about 120 fF more of block wiring; the slews run from the fastest edge at
 # ff to the slowest at ss, spaced closer where delay bends against input slew
 GRID = liberty.Grid(
     slews=[0.02e-9, 0.08e-9, 0.3e-9, 1.0e-9, 3.5e-9],

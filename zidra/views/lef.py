@@ -50,7 +50,7 @@ def read_layout(gds: Path, name: str) -> tuple[db.Layout, db.Cell]:
     return layout, layout.cell(name)
 
 
-def cell_size(layout: db.Layout, top: db.Cell) -> tuple[float, float]:
+def cell_size(layout: db.Layout, top: db.Cell, row_height: float = template.ROW_HEIGHT) -> tuple[float, float]:
     boundary = db.Region(top.begin_shapes_rec(layout.layer(*BOUNDARY)))
     if boundary.is_empty():
         raise LefError(f"{top.name}: no cell boundary on layer {BOUNDARY[0]}/{BOUNDARY[1]}")
@@ -58,16 +58,21 @@ def cell_size(layout: db.Layout, top: db.Cell) -> tuple[float, float]:
     if box.left != 0 or box.bottom != 0:
         raise LefError(f"{top.name}: cell boundary does not start at the origin")
     site = round(template.SITE_WIDTH/layout.dbu)
-    row = round(template.ROW_HEIGHT/layout.dbu)
+    row = round(row_height/layout.dbu)
     if box.width() % site:
         raise LefError(
             f"{top.name}: width {box.width()*layout.dbu:.3f} um is not a multiple "
             f"of the {template.SITE_WIDTH} um site"
         )
+    if box.width() > round(template.WIDEST_CELL/layout.dbu):
+        raise LefError(
+            f"{top.name}: width {box.width()*layout.dbu:.3f} um is more than the "
+            f"{template.WIDEST_CELL} um that fits between two taps"
+        )
     if box.height() != row:
         raise LefError(
             f"{top.name}: height {box.height()*layout.dbu:.3f} um is not the "
-            f"{template.ROW_HEIGHT} um row height"
+            f"{row_height} um row height"
         )
     return box.width()*layout.dbu, box.height()*layout.dbu
 
@@ -94,9 +99,9 @@ def geometry(region: db.Region, dbu: float, indent: str) -> list[str]:
     return lines
 
 
-def macro(gds: Path, cdl: Path, name: str) -> list[str]:
+def macro(gds: Path, cdl: Path, name: str, row_height: float = template.ROW_HEIGHT) -> list[str]:
     layout, top = read_layout(gds, name)
-    width, height = cell_size(layout, top)
+    width, height = cell_size(layout, top, row_height)
     directions = read_directions(cdl, name)
     found = pins(layout, top)
     if sorted(found) != sorted(directions):
@@ -143,7 +148,7 @@ def macro(gds: Path, cdl: Path, name: str) -> list[str]:
     return lines
 
 
-def library(gds_dir: Path, cdl_dir: Path, names) -> str:
+def library(gds_dir: Path, cdl_dir: Path, names, row_height: float = template.ROW_HEIGHT) -> str:
     lines = [
         "VERSION 5.8 ;",
         'BUSBITCHARS "[]" ;',
@@ -152,12 +157,12 @@ def library(gds_dir: Path, cdl_dir: Path, names) -> str:
         f"SITE {template.SITE_NAME}",
         "  CLASS CORE ;",
         "  SYMMETRY Y ;",
-        f"  SIZE {template.SITE_WIDTH:.3f} BY {template.ROW_HEIGHT:.3f} ;",
+        f"  SIZE {template.SITE_WIDTH:.3f} BY {row_height:.3f} ;",
         f"END {template.SITE_NAME}",
         "",
     ]
     for name in names:
-        lines += macro(gds_dir/f"{name}.gds", cdl_dir/f"{name}.cdl", name)
+        lines += macro(gds_dir/f"{name}.gds", cdl_dir/f"{name}.cdl", name, row_height)
         lines.append("")
     lines.append("END LIBRARY")
     return "\n".join(lines) + "\n"
