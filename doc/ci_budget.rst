@@ -57,6 +57,11 @@ signoff run ended SIGNOFF OPEN with only the routed and spec items open.
 The lock item was not applicable there, because a clone outside the working
 tree has no ``../shared/lock``.
 
+Run ci-2c-3 ran ``.ci/run`` whole in the same way on a fresh clone of commit
+2d1b250, after the template moved to the 4.62 um row (339 tests). It took
+78 s and ended SIGNOFF OPEN with the same open items. The steps of that run
+were not timed one by one.
+
 The characterisation of zi_inv_1 is 30 ngspice jobs of five transients each
 (two input edges, five slews, three corners) and three operating points
 for each of the two logic cells. It uses 7.6 s of the 45-minute goal. The
