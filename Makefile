@@ -56,10 +56,14 @@ RUN_NAME := make-$(shell echo $(CURDIR) | sha1sum | cut -c1-8)
 $(LIBS) &: $(EXTRACTED) $(GDS) $(CHAR) signoff/zidra.limits.toml | venv
 	$(RUN) -m zidra.char.characterise --out build/lib --report build/char --run $(RUN_NAME) $(CELLS)
 
+# flip-flops modelled from their schematic ports before they have a layout generator
+SEQUENTIAL := zi_dicetspc_1
+
 verilog: build/verilog/zidra.v
 
-build/verilog/zidra.v: zidra/views/verilog.py $(TYPICAL) $(CELLS:%=zidra/cells/%.py) | venv
-	$(RUN) -m zidra.views.verilog --liberty $(TYPICAL) --out $@ $(CELLS)
+build/verilog/zidra.v: zidra/views/verilog.py zidra/views/lef.py $(TYPICAL) $(CELLS:%=zidra/cells/%.py) \
+                       $(SEQUENTIAL:%=cells/%.cdl) | venv
+	$(RUN) -m zidra.views.verilog --liberty $(TYPICAL) --cdl cells --out $@ $(CELLS) $(SEQUENTIAL)
 
 # copies the rebuilt views over the committed ones; signoff's rebuilt check compares the two
 views: lef lib verilog

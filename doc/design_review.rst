@@ -5,15 +5,14 @@ Design review
 A design review of the Zidra plan was held before any design work. The
 twelve findings of that review are recorded in the Design review of the
 Zidra plan, and each of their fixes is part of the Zidra architecture. A
-second review of the plan added four further cases, and a review of the
-template change from the 5.46 um row to the 4.62 um row added five more.
-This document lists every finding with the check, test or pending row that
-covers it in the project.
+second review of the plan added six further cases, a review of the changed
+plan added four, and a review of the template change from the 5.46 um row
+to the 4.62 um row added five more. This document lists every finding with
+the check, test or pending row that covers it in the project.
 
-No failing case in either table was simulated in this issue. The voltages,
-charges and times in them are the figures given by the reviews. A finding
-that is not covered yet is held by the named rows of ``signoff/pending``,
-which is printed on every ``make test`` run.
+The voltages, charges and times in the failing cases are the figures given
+by the reviews. A finding that is not covered yet is held by the named rows
+of ``signoff/pending``, which is printed on every ``make test`` run.
 
 
 Findings of the design review
@@ -76,7 +75,15 @@ Findings of the design review
      - nodes named na to nd, x and y, M18's junctions reported apart from the
        B/D figure, an empty net fails the check, and a shared nb/nd strike at
        M18 added to the hardening study
-     - pending: brief:row:dice_spacing_bd, brief:row:dice_spacing_ac
+     - The schematic ``cells/zi_dicetspc_1.cdl`` names the latch nodes na to
+       nd and the stage nodes x and y. S6 replaces the fix that left M18's
+       junctions out of the B/D figure, since M18 is now split into M18a and
+       M18b. The shared nb/nd strike on the 22-device netlist
+       ``zidra/study/dice_paper.cdl`` is run by the shared-strike study
+       ``zidra/study/dice_strike.py``, which reports in
+       ``doc/reports/dice_strike.jsonl``. The spacing check and its failure
+       on an empty net are pending: brief:row:dice_spacing_bd,
+       brief:row:dice_spacing_ac.
    * - R7
      - ORFS routes on make_tracks.tcl (Metal2 at 0.42 um), which meets pins
        on a 0.48 um grid once in 7 columns
@@ -137,7 +144,7 @@ Findings of the design review
 Second review
 =============
 
-None of the parts these cases concern is built yet. Each case sets a rule
+Cases S1 to S4 concern parts that are not built yet. Each case sets a rule
 that the part must meet when it is built.
 
 .. list-table::
@@ -159,8 +166,8 @@ that the part must meet when it is built.
        block.
      - brief:review2:puf_routing_shield
    * - The configuration with the skewed corners is never run by the gate.
-     - corners in place, rows not built yet (the flip-flops they judge do
-       not exist)
+     - corners in place, write margin of zi_dicetspc_1 met on its schematic
+       (see T2), other rows not built yet
      - The skewed and leaky corners are [[corner]] entries of the one locked
        configuration, so every ``signoff run`` judges the write and
        retention rows at them. A second configuration was dropped, because
@@ -181,6 +188,132 @@ that the part must meet when it is built.
        from the last inverter on the side of P. The ones-fraction row runs at
        no load and at the largest load.
      - brief:review2:puf_output_load
+
+
+Cases S5 and S6 changed the plan. S6 replaces the fix of R6 that left
+M18's junctions out of the B/D figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S5
+     - 10 of 200 samples fail to write 0 because mismatch weakens M7 against
+       M11, yet one Monte Carlo row reads 95% and passes, and a 16-bit key
+       register then works in only 44% of chips
+     - high
+     - the row split in two, with both values written in every one of 200
+       samples and recovery from every single-node pulse in at least 95% of
+       them, and the write margin reported in sigma in the study
+     - The two rows are locked in ``signoff/zidra.limits.toml`` as
+       dice_write_all and dice_recover_yield, each with 200 samples at tt.
+       Their Monte Carlo bench is pending: zidra:spec:dice_write_all,
+       zidra:spec:dice_recover_yield. The nominal write margin is judged by
+       the write-margin bench (see T2). The margin in sigma comes with the
+       Monte Carlo bench and is pending: brief:study:dice_write_sigma.
+   * - S6
+     - with CLK low and 0 stored, nb and nd are high and are the two
+       junctions of M18, 0.45 um apart, so one strike that pulls both low
+       writes 1 and flips the latch
+     - high
+     - the equaliser drawn as two series NMOS, M18a and M18b, through a
+       middle node ne and placed beside B's and D's devices, B/D spacing
+       measured with no junction left out, shared strikes on each half as
+       critical-charge cases, and the 22-device shared strike reported
+       beside them
+     - The schematic ``cells/zi_dicetspc_1.cdl`` draws the equaliser as M18a
+       and M18b with the middle node ne, and the study netlist
+       ``zidra/study/dice_paper.cdl`` keeps the paper's 22 devices with one
+       M18. The sizing study ``zidra/study/dice_sizing.py`` sweeps M7, the
+       two halves, M13 and M15 for write margin, compares both forms, and
+       reports in ``doc/reports/dice_sizing.jsonl``. The shared-strike study
+       ``zidra/study/dice_strike.py`` strikes nb with ne, ne with nd, and nb
+       with nd on the 22-device netlist, and reports in
+       ``doc/reports/dice_strike.jsonl``. The layout, the spacing and the
+       critical-charge rows are pending: brief:cell:zi_dicetspc_1,
+       brief:row:dice_spacing_bd, zidra:spec:dice_qcrit_hold_shared,
+       brief:row:dice_qcrit.
+
+
+Review of the changed plan
+==========================
+
+One reviewer read the plan after S1 to S6 were folded in, and worked cases
+by hand and with schematic-level sketches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - with CLK low and 0 stored, a strike that pulls ne about a threshold
+       below ground turns both halves on, so ne drains nb and nd together,
+       and ne was in no strike case and no recovery row
+     - high
+     - ne added to the single-node strikes, the recovery row and the
+       critical-charge rows, the nb to ne and ne to nd junction distances
+       reported, and a measured factor claimed instead of removal
+     - The locked rows name ne. dice_recover_yield and
+       dice_qcrit_hold_single strike each of na, nb, nc, nd and ne, and
+       dice_qcrit_hold_shared strikes nb with ne and ne with nd. The
+       shared-strike study ``zidra/study/dice_strike.py`` measures ne alone
+       and the shared strikes of both forms at tt, and reports in
+       ``doc/reports/dice_strike.jsonl``. The benches of the rows and the
+       junction distances are pending: zidra:spec:dice_recover_yield,
+       zidra:spec:dice_qcrit_hold_single, zidra:spec:dice_qcrit_hold_shared,
+       brief:row:dice_qcrit, brief:row:dice_spacing_bd.
+   * - T2
+     - a second signoff configuration with only the skewed corners is
+       refused without a typical and a slow corner, and with them added it
+       repeats every drawn check
+     - high
+     - the six skewed and leaky corners are [[corner]] entries of the main,
+       locked limits, each row names its corners with a reason, and logic
+       runs at all nine
+     - The nine corners are [[corner]] entries of
+       ``signoff/zidra.limits.toml``, and each row with fewer corners gives
+       its reason. Signoff's logic check runs zi_inv_1 and zi_tie at all
+       nine. The write-margin bench ``zidra/char/dice_write.py`` runs as
+       [[bench]] dice_write for the locked row dice_write_margin at tt, ss,
+       ff and the four 3.0 V skewed corners. It passes on the schematic with
+       0.3646 V at ss, the least of the seven (item
+       dice_write_margin/schematic). The row stays pending until the layout
+       exists, as do the other rows at these corners:
+       zidra:spec:dice_write_margin, zidra:spec:dice_clk_high_retention,
+       brief:row:dffms_write_levels.
+   * - T3
+     - a healthy nominal PUF can read Q = 0, and the shorted copy settles at
+       P = N = 1.39 V with Q = 0, so the row named for the equaliser-short
+       fault does not catch it
+     - medium
+     - static supply current a few ns after EN rises as a row at every
+       corner, with a bound of 1 uA, and Q after EN rises left unjudged on
+       the nominal netlist
+     - The row puf_static_current is locked in ``signoff/zidra.limits.toml``
+       with a bound of 1 uA and no corner list, so it holds at every corner.
+       The cell, its bench and the fault are pending:
+       zidra:spec:puf_static_current, brief:cell:zi_puf_1,
+       brief:fault:puf_equaliser_short.
+   * - T4
+     - the balance check on the routed block has no netlist to read, since
+       ``signoff extract`` writes only listed cells and ``routed`` extracts
+       without capacitance
+     - medium
+     - a flat Magic extraction of the routed GDS with coupling capacitance
+       in ``make``, P and N labelled in zi_puf_1, and the check failing on
+       any instance whose P or N is missing
+     - pending: brief:row:puf_balance, brief:review2:puf_routing_shield,
+       zidra:routed
 
 
 Review of the template change

@@ -1,12 +1,10 @@
 import json
-import os
-import stat
-import sys
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from tests.stubs import put_stub_on_path
 from zidra.study import rail_width
 from zidra.study.rail_width import summarise
 
@@ -18,12 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 @pytest.fixture
 def stub(tmp_path, monkeypatch):
     """a signoff stub first on PATH; STUB_SIGNOFF picks what it does"""
-    folder = tmp_path/"bin"
-    folder.mkdir()
-    script = folder/"signoff"
-    script.write_text(f"#!{sys.executable}\n" + (CASES/"signoff_stub.py").read_text())
-    script.chmod(script.stat().st_mode | stat.S_IXUSR)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    put_stub_on_path(tmp_path, monkeypatch, "signoff", CASES/"signoff_stub.py")
     monkeypatch.setenv("STUB_SIGNOFF", "report")
     return monkeypatch
 

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -8,12 +9,30 @@ from zidra import cells
 from zidra.char import liberty
 from zidra.views import verilog
 
+ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent/"cases"/"char"/"liberty"
+FLOP = "zi_dicetspc_1"
 
 
 def iverilog(path) -> subprocess.CompletedProcess:
     assert shutil.which("iverilog"), "iverilog is not on PATH"
     return subprocess.run(["iverilog", "-o", "/dev/null", str(path)], capture_output=True, text=True)
+
+
+def blocks(text: str) -> dict[str, str]:
+    found = {}
+    for block in re.findall(r"^`celldefine\n.*?^`endcelldefine\n", text, re.M | re.S):
+        name = block.split()[2]
+        assert name not in found, name
+        found[name] = block
+    return found
+
+
+def schematic(folder: Path, old: str = "", new: str = "") -> Path:
+    text = (ROOT/"cells"/f"{FLOP}.cdl").read_text()
+    assert old in text
+    (folder/f"{FLOP}.cdl").write_text(text.replace(old, new))
+    return folder
 
 
 # expressions
@@ -177,6 +196,174 @@ def test_expression_keeps_liberty_rank_of_xor_over_and():
     assert verilog.expression("A*B^C", ["A", "B", "C"]) == "(A & (B ^ C))"
 
 
+# flip-flops
+
+BENCH = """`timescale 1ns/1ps
+module bench;
+  reg D = 0;
+  reg CLK = 0;
+  wire Q;
+  zi_dicetspc_1 flop (.D(D), .CLK(CLK), .Q(Q));
+  initial begin
+    #5 D = 1;
+    #1 $display("start_unknown %b", Q);
+    #4 CLK = 1;
+    #1 $display("rise_takes_1 %b", Q);
+    D = 0;
+    #1 $display("high_holds_1 %b", Q);
+    #4 CLK = 0;
+    #1 $display("fall_holds_1 %b", Q);
+    #1 D = 1;
+    #1 D = 0;
+    #1 $display("low_holds_1 %b", Q);
+    #5 CLK = 1;
+    #1 $display("rise_takes_0 %b", Q);
+    D = 1;
+    #1 D = 0;
+    #1 D = 1;
+    #1 $display("high_holds_0 %b", Q);
+    #4 CLK = 0;
+    #1 $display("fall_holds_0 %b", Q);
+    $finish;
+  end
+endmodule
+"""
+
+
+def simulate(folder: Path, model: str) -> dict[str, str]:
+    assert shutil.which("vvp"), "vvp is not on PATH"
+    (folder/"model.v").write_text(model)
+    (folder/"bench.v").write_text(BENCH)
+    build = subprocess.run(["iverilog", "-gspecify", "-o", str(folder/"bench.vvp"), str(folder/"bench.v"),
+                            str(folder/"model.v")], capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    run = subprocess.run(["vvp", "-n", str(folder/"bench.vvp")], capture_output=True, text=True)
+    assert run.returncode == 0, run.stderr
+    return dict(re.findall(r"^(\w+) ([01xz])$", run.stdout, re.M))
+
+
+def test_flop_module_parses_with_iverilog(tmp_path):
+    path = tmp_path/"zidra.v"
+    path.write_text(verilog.library([FLOP]))
+
+    text = path.read_text()
+    assert f"module {FLOP} (D, CLK, Q);" in text
+    assert "  reg Q;\n  always @(posedge CLK) Q <= D;\n" in text
+    assert "VDD" not in text and "VSS" not in text
+    run = iverilog(path)
+    assert run.returncode == 0, run.stderr
+    assert run.stderr == ""
+
+
+@pytest.mark.parametrize("typical", [None, CASES/"dicetspc.lib"], ids=["plain", "specify"])
+def test_flop_takes_d_on_the_rising_edge_only(tmp_path, typical):
+    seen = simulate(tmp_path, verilog.library([FLOP], typical))
+
+    assert seen == {"start_unknown": "x", "rise_takes_1": "1", "high_holds_1": "1", "fall_holds_1": "1", "low_holds_1": "1",
+                    "rise_takes_0": "0", "high_holds_0": "0", "fall_holds_0": "0"}
+
+
+def test_flop_without_a_cell_in_the_typical_liberty_has_no_specify_block():
+    text = verilog.library(["zi_inv_1", FLOP], CASES/"inv.lib")
+
+    assert blocks(text)["zi_inv_1"].count("specify") == 2
+    assert "specify" not in blocks(text)[FLOP]
+
+
+def test_flop_takes_its_clock_to_output_delay_from_the_typical_liberty(tmp_path):
+    path = tmp_path/"zidra.v"
+    path.write_text(verilog.library([FLOP], CASES/"dicetspc.lib"))
+
+    assert "  specify\n    (posedge CLK => (Q : D)) = (0.284, 0.247);\n  endspecify\n" in path.read_text()
+    run = iverilog(path)
+    assert run.returncode == 0, run.stderr
+
+
+def test_typical_delays_leave_out_setup_and_hold():
+    assert verilog.typical_delays(CASES/"dicetspc.lib") == {FLOP: {("posedge CLK", "Q"): (0.284, 0.247)}}
+
+
+def test_typical_delays_refuse_a_timing_type_the_models_do_not_hold(tmp_path):
+    path = tmp_path/"dicetspc.lib"
+    path.write_text((CASES/"dicetspc.lib").read_text().replace("rising_edge", "three_state_enable"))
+
+    with pytest.raises(verilog.VerilogError, match="timing_type three_state_enable"):
+        verilog.typical_delays(path)
+
+
+def without_clock_arc(text: str) -> str:
+    head, _ = text.split("    pin (Q) {")
+    return head + '    pin (Q) {\n      direction : output;\n      function : "IQ";\n    }\n  }\n}\n'
+
+
+@pytest.mark.parametrize("edit", [without_clock_arc, lambda text: text.replace("rising_edge", "falling_edge")],
+                         ids=["no-arc", "falling-edge"])
+def test_flop_refuses_a_typical_liberty_without_its_clock_arc(tmp_path, edit):
+    path = tmp_path/"dicetspc.lib"
+    path.write_text(edit((CASES/"dicetspc.lib").read_text()))
+
+    with pytest.raises(verilog.VerilogError, match=f"{FLOP}: the typical Liberty has no rising_edge arc from CLK to Q"):
+        verilog.library([FLOP], path)
+
+
+def test_flop_refuses_a_liberty_arc_it_has_no_path_for(tmp_path):
+    text = (CASES/"dicetspc.lib").read_text()
+    clock_arc = text[text.index("      timing () {\n        related_pin : \"CLK\";\n        timing_sense"):text.rindex("    }\n  }\n}")]
+    data_arc = clock_arc.replace('"CLK"', '"D"').replace("rising_edge", "combinational")
+    path = tmp_path/"dicetspc.lib"
+    path.write_text(text.replace(clock_arc, clock_arc + data_arc))
+
+    with pytest.raises(verilog.VerilogError, match="arc.s. D to Q have no path in the flip-flop model"):
+        verilog.library([FLOP], path)
+
+
+@pytest.mark.parametrize("edge", ["bothedge", "rising_edge", ""])
+def test_flop_refuses_an_unknown_edge(monkeypatch, edge):
+    monkeypatch.setitem(verilog.SEQUENTIAL, FLOP, verilog.SEQUENTIAL[FLOP]._replace(edge=edge))
+
+    with pytest.raises(verilog.VerilogError, match=f"clock edge '{edge}' is neither posedge nor negedge"):
+        verilog.library([FLOP])
+
+
+@pytest.mark.parametrize("old, new, error", [
+    ("D CLK Q VDD VSS\n*.PININFO D:I CLK:I", "D CK Q VDD VSS\n*.PININFO D:I CK:I", "clock pin CLK is not a port"),
+    ("D CLK Q VDD VSS\n*.PININFO D:I", "DI CLK Q VDD VSS\n*.PININFO DI:I", "data pin D is not a port"),
+    ("CLK Q VDD VSS\n*.PININFO D:I CLK:I Q:O", "CLK QB VDD VSS\n*.PININFO D:I CLK:I QB:O",
+     "output pin Q is not a port"),
+    ("Q:O", "Q:B", "output pin Q is INOUT in its schematic, not OUTPUT"),
+    ("Q VDD VSS\n*.PININFO D:I CLK:I Q:O", "Q RN VDD VSS\n*.PININFO D:I CLK:I Q:O RN:I", "port.s. RN have no part"),
+    ("*.PININFO D:I CLK:I Q:O VDD:B VSS:B\n", "", "followed by \\*\\.PININFO"),
+], ids=["clock", "data", "output", "direction", "extra", "no-pininfo"])
+def test_flop_refuses_a_schematic_that_does_not_match_its_pins(tmp_path, old, new, error):
+    folder = schematic(tmp_path, old, new)
+
+    with pytest.raises(verilog.VerilogError, match=error):
+        verilog.library([FLOP], schematics=folder)
+
+
+def test_flop_refuses_a_missing_schematic(tmp_path):
+    with pytest.raises(verilog.VerilogError, match="cannot read schematic"):
+        verilog.library([FLOP], schematics=tmp_path)
+
+
+def test_flop_leaves_the_combinational_modules_as_committed():
+    committed = blocks((ROOT/"verilog"/"zidra.v").read_text())
+    built = blocks(verilog.library([*cells.CELLS, FLOP], ROOT/"lib"/"zidra_tt_3p30V_25C.lib"))
+
+    for name in cells.CELLS:
+        assert built[name] == committed[name], name
+
+
+def test_library_with_the_flop_has_one_module_per_cell_and_parses(tmp_path):
+    path = tmp_path/"zidra.v"
+    path.write_text(verilog.library([*cells.CELLS, FLOP]))
+
+    assert sorted(blocks(path.read_text())) == sorted([*cells.CELLS, FLOP])
+    run = iverilog(path)
+    assert run.returncode == 0, run.stderr
+    assert run.stderr == ""
+
+
 # command line
 
 def test_main_writes_into_a_folder_that_exists(tmp_path):
@@ -191,6 +378,22 @@ def test_main_creates_a_missing_folder(tmp_path):
 
     assert verilog.main(["--liberty", str(CASES/"inv.lib"), "--out", str(out)]) == 0
     assert out.is_file()
+
+
+def test_main_writes_the_flop_named_after_the_cells(tmp_path):
+    out = tmp_path/"zidra.v"
+
+    assert verilog.main(["--liberty", str(CASES/"inv.lib"), "--cdl", str(ROOT/"cells"), "--out", str(out),
+                         *cells.CELLS, FLOP]) == 0
+    assert out.read_text() == verilog.library([*cells.CELLS, FLOP], CASES/"inv.lib", ROOT/"cells")
+
+
+def test_main_refuses_a_flop_without_a_schematic_and_writes_nothing(tmp_path, capsys):
+    out = tmp_path/"zidra.v"
+
+    assert verilog.main(["--liberty", str(CASES/"inv.lib"), "--cdl", str(tmp_path), "--out", str(out), FLOP]) == 1
+    assert capsys.readouterr().err.startswith(f"verilog: {FLOP}: cannot read schematic")
+    assert not out.exists()
 
 
 def test_main_refuses_a_missing_liberty_and_writes_nothing(tmp_path, capsys):

@@ -1,0 +1,387 @@
+=====================
+zi_dicetspc_1 circuit
+=====================
+
+zi_dicetspc_1 is the library's upset-hardened key flip-flop. It is the
+TSPC-DICE flip-flop of the paper "TSPC-DICE: A Single Phase Clock High
+Performance SEU Hardened Flip-flop" (Section III), re-sized for the 3.3 V
+thick-oxide devices of the template, with its equaliser drawn as two series
+devices. It captures D on the rising edge of CLK. Its layout is not drawn
+yet, so every figure below comes from the schematic
+``cells/zi_dicetspc_1.cdl`` without parasitics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - D
+     - input
+     - data, captured on the rising edge of CLK
+   * - CLK
+     - input
+     - clock; the cell is hardened while CLK is low
+   * - Q
+     - output
+     - stored value
+   * - VDD, VSS
+     - supply
+     - 3.3 V supply and ground
+
+
+Schematic
+=========
+
+The copy of the paper has lost Fig. 3, so the netlist is a reconstruction
+from the text of Section III and from the DICE cell that Section II
+describes. The latch nodes are named na, nb, nc and nd, the stage nodes x
+and y, and the middle of the equaliser ne, so that latch node D is never
+confused with pin D. Stored 1 gives na, nb, nc, nd = 1, 0, 1, 0, and stored
+0 the opposite. The series nodes s1 to s5 have no role of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 34 40
+
+   * - Devices
+     - Stage
+     - Connection
+     - Fixed by
+   * - M1 to M3
+     - TSPC stage 1
+     - M1 (PMOS, gate D) and M2 (PMOS, gate CLK) in series from VDD to x;
+       M3 (NMOS, gate D) from x to VSS
+     - "When clk='0', node X is precharged to the complement of the data"
+   * - M4 to M6
+     - TSPC stage 2
+     - M4 (PMOS, gate CLK) precharges y; M5 (NMOS, gate x) and M6 (NMOS,
+       gate CLK) in series pull y down
+     - "node Y is precharged to '1'" and "if the data is '0' and clk='1',
+       node X is '1' and node Y is pulled down to '0'"
+   * - M7 to M9
+     - TSPC stage 3
+     - M7 (PMOS, gate y) pulls nb up; M8 (NMOS, gate CLK) and M9 (NMOS,
+       gate y) in series pull nb down
+     - "M7 and M8 are OFF, leaving node B at a logic value determined by the
+       DICE latch", "node Y remains at '1', which pulls down node B" and
+       "This pulls up node B through M7"
+   * - M10 to M17
+     - DICE latch
+     - nb: M10 (PMOS, gate na), M11 (NMOS, gate nc). na: M12 (PMOS, gate
+       nd), M13 (NMOS, gate nb). nc: M14 (PMOS, gate nb), M15 (NMOS, gate
+       nd). nd: M16 (PMOS, gate nc), M17 (NMOS, gate na)
+     - "node D is also pulled up through M18 (and M16)", "overpower M17,
+       which is driven by node A", "M13 and M15 are made slightly larger
+       than the minimum sized M11 and M17", and the stored values
+       "A, B, C, and D are '1', '0', '1', and '0'"
+   * - M18a, M18b
+     - equaliser
+     - two NMOS in series from nb through ne to nd, both gate CLK
+     - "An equalizer transistor M18", "turns on M18" and "A low-impedance
+       path through M18 then pulls down node D"
+   * - M19 to M22
+     - C-element
+     - M19 (PMOS, gate nb) and M20 (PMOS, gate nd) in series from VDD to Q;
+       M21 (NMOS, gate nb) and M22 (NMOS, gate nd) in series from Q to VSS
+     - "a C-element output stage" and "Since nodes B and D are both '0',
+       output node Q is pulled up to '1'"
+
+The text names M7, M8, M11, M13, M15, M16, M17 and M18 in their roles. M10,
+M12 and M14 are numbered in the remaining order and connected as in the DICE
+cell of Section II, in which each node is pulled up by a PMOS gated from one
+neighbour and pulled down by an NMOS gated from the other, and every
+assignment is checked against the stored values above. The order of the
+devices within each series pair is not given by the text.
+
+The paper's single M18 has one junction on nb and the other on nd, one gate
+length apart. With 0 stored and CLK low, nb and nd are both high, and a
+particle that reaches both junctions pulls both low, which is exactly the
+write of 1, so one strike flips the latch and no layout can place nb and nd
+apart. Drawn as M18a and M18b, the equaliser puts no device between nb and
+nd, so the two nodes can be placed apart in the layout. A strike on ne
+still turns both halves on once it drives ne about a threshold below
+ground, so the split raises the shared-strike charge rather than removing
+the case (see `Shared strike`_). The paper's 22-device form is kept as the
+study netlist ``zidra/study/dice_paper.cdl`` (one M18 between nb and nd,
+with the width of each half), and it is no library cell.
+
+Sizing
+======
+
+The paper's sizing rules are kept at 3.3 V. M11 and M17 oppose a write on
+nb and nd and stay at the minimum width. M13 and M15 complete the write
+through na and nc and are larger than the minimum. M7 and the equaliser
+must overpower M11 and M17. Every device is drawn either at the canvas's
+minimum of 0.76 um or as fingers of the largest single width that the
+4.62 um row allows (1.32 um NMOS, 1.135 um PMOS), and the CDL gives each
+device its total width and its number of fingers (ng).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Width (um)
+     - Fingers
+   * - M1 to M6, M10, M11, M12, M14, M16, M17
+     - 0.76
+     - 1
+   * - M7
+     - 6.81
+     - 6
+   * - M8, M9
+     - 2.64
+     - 2
+   * - M13, M15
+     - 2.64
+     - 2
+   * - M18a, M18b
+     - 7.92 each
+     - 6 each
+   * - M19, M20 (C-element PMOS)
+     - 1.135
+     - 1
+   * - M21, M22 (C-element NMOS)
+     - 1.32
+     - 1
+
+The cell has 23 devices in 42 fingers, and all gates are 0.45 um long.
+
+
+Write margin
+------------
+
+A write is ratioed, because the devices that hold the old value stay on
+until the latch has turned. The write margin judges the write statically
+and without help from the latch loop. With CLK high, the gates na and nc of
+M10, M11, M16 and M17 are held at the old stored value, and the transient
+runs for 20 ns until nb and nd have settled. The switching point of the
+readers of nb and nd is found by a DC sweep of nb and nd together, as the
+input voltage at which na, and separately nc, crosses VDD/2. The margin of
+the write of 0 is the lower of nb and nd less the higher switching point,
+and the margin of the write of 1 is the lower switching point less the
+higher of nb and nd. margin_v is the smaller of the two.
+
+The bench is ``zidra/char/dice_write.py``, which signoff runs as the
+[[bench]] dice_write for the locked row dice_write_margin (at least 0.3 V at
+tt, ss, ff, fs_3v0_m40, fs_3v0_125, sf_3v0_m40 and sf_3v0_125). It reads
+whatever netlist signoff passes, so the same bench judges the extracted
+netlist once the layout exists. Until then signoff holds the schematic to
+the row, and the row itself stays on ``signoff/pending``.
+
+The widths were chosen with a sweep of M7, the equaliser halves and M13/M15
+on the schematic, in run dice-sizing-r1 (``zidra/study/dice_sizing.py``,
+output in ``doc/reports/dice_sizing.jsonl``). The table gives the least
+margin over the seven corners, in V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - M7 fingers
+     - M18a, M18b fingers each
+     - M13, M15 at 0.76 um
+     - M13, M15 2 fingers
+     - M13, M15 3 fingers
+   * - 2
+     - 2
+     - -0.833
+     - -0.593
+     - -0.540
+   * - 2
+     - 6
+     - -0.773
+     - -0.544
+     - -0.490
+   * - 4
+     - 4
+     - -0.088
+     - 0.164
+     - 0.229
+   * - 4
+     - 6
+     - 0.036
+     - 0.289
+     - 0.353
+   * - 6
+     - 4
+     - -0.042
+     - 0.221
+     - 0.286
+   * - 6
+     - 6
+     - 0.104
+     - 0.365 (chosen)
+     - 0.380
+   * - 8
+     - 6
+     - 0.108
+     - 0.371
+     - 0.376
+
+The write of 0 limits almost every variant. Because the equaliser passes a
+high level only to about a threshold below nb, nd rises no higher than
+1.35 V at ss even with M7 at six fingers, and the margin depends on the
+equaliser as much as on M7. Eight fingers of M7 gain 6 mV over six, and a
+third finger of M13 and M15 gains 15 mV but moves the limit to the write of
+1, so the sizing stops at six fingers of M7 and two of M13 and M15. The
+variants and their margins at every corner are in the report.
+
+.. list-table:: Write margin at the chosen widths, run dice-sizing-r1 (V)
+   :header-rows: 1
+
+   * - Corner
+     - Write of 0
+     - Write of 1
+     - margin_v
+     - 22-device form
+   * - tt
+     - 0.633
+     - 0.538
+     - 0.538
+     - 0.573
+   * - ss
+     - 0.365
+     - 0.557
+     - 0.365
+     - 0.558
+   * - ff
+     - 0.957
+     - 0.479
+     - 0.479
+     - 0.517
+   * - fs_3v0_m40
+     - 0.600
+     - 0.581
+     - 0.581
+     - 0.604
+   * - fs_3v0_125
+     - 0.498
+     - 0.483
+     - 0.483
+     - 0.514
+   * - sf_3v0_m40
+     - 0.475
+     - 0.578
+     - 0.475
+     - 0.607
+   * - sf_3v0_125
+     - 0.378
+     - 0.450
+     - 0.378
+     - 0.492
+
+The least margin is 0.365 V at ss, on the write of 0. The Zidra
+architecture expected the write of 0 to be worst at the fs corners, where
+the PMOS M7 is weakest. On this sizing the fs corners are the mildest for
+the write of 0, and ss and sf_3v0_125 are the worst, because the slow NMOS
+equaliser limits nd. All seven corners are rows of dice_write_margin, so
+the row covers the case either way.
+
+
+C-Q delay and the cost of the split
+-----------------------------------
+
+The delay runs from CLK at 50 % to Q at 50 %, with 10 fF on Q and a
+full-swing CLK ramp of 133 ps (80 ps from 20 % to 80 %), starting from the
+opposite stored value. It was measured in run dice-sizing-r1 on both
+forms at the same widths. Every capture was free of glitches on Q (no
+move back toward the rail that Q leaves by more than 10 % of VDD).
+
+.. list-table:: C-Q delay, run dice-sizing-r1 (ps)
+   :header-rows: 1
+
+   * - Corner, edge of Q
+     - zi_dicetspc_1
+     - 22-device form
+   * - tt, rising
+     - 516
+     - 451
+   * - tt, falling
+     - 541
+     - 497
+   * - ss, rising
+     - 760
+     - 676
+   * - ss, falling
+     - 856
+     - 777
+
+Splitting the equaliser costs 44 ps to 83 ps of C-Q delay (9 % to 14 %),
+160 mV to 200 mV of margin on the write of 0 and 25 mV to 40 mV on the
+write of 1, because nd is reached through two devices in series. Most of
+the delay is the write of the latch through the equaliser. A hand
+estimate from the C-element's pull-up current (114 uA at tt, both gates
+low, Q at VDD/2) and about 12.6 fF on Q (the 10 fF load and the cell's own)
+puts the C-element's share at about 145 ps.
+
+Each kind of figure was measured a second time in the same run. A DC
+operating point of the opened netlist, with x, y and CLK forced to their
+write values, gives the same nb and nd as the end of the transient (within
+0.1 mV at tt). Every C-Q delay was measured again from the waveform written
+by ``wrdata`` and interpolated in Python, with its own search for the clock
+edge and the direction of Q, and agrees within 1 ps.
+
+Shared strike
+=============
+
+The strike study (``zidra/study/dice_strike.py``) compares the shared
+strikes of the two forms on the schematic, at tt, with CLK low and 0 stored
+(na, nb, nc, nd = 0, 1, 0, 1). Each struck node has a double-exponential
+current pulse of 10 ps rise and 200 ps fall (the time constants of the
+locked rows dice_recover_yield, dice_qcrit_hold_single and
+dice_qcrit_hold_shared) that removes the charge Q from it, starting 1 ns
+into the transient. Nodes struck together each lose the same Q. The stored
+value counts as flipped when, 10 ns after the strike, na, nb, nc, nd and Q
+lie within 10 % of VDD of 1, 0, 1, 0 and 1. An end state that is neither
+the old value nor the new one stops the study with an error. Each case
+first runs at zero charge, where an upset is an error, then at the ceiling
+of 1024 fC, and then takes 8 bisection steps, which leave a bracket of
+4 fC. The table gives the least charge per node that flipped, the upper end
+of the bracket, from run dice-strike-r2 (``doc/reports/dice_strike.jsonl``).
+
+.. list-table:: Critical charge per node, tt, CLK low, 0 stored, run dice-strike-r2
+   :header-rows: 1
+
+   * - Nodes struck
+     - 22-device form (fC)
+     - zi_dicetspc_1 (fC)
+   * - nb and nd
+     - 108
+     - no shared device
+   * - nb and ne
+     - no node ne
+     - 140
+   * - ne and nd
+     - no node ne
+     - 132
+   * - ne alone
+     - no node ne
+     - 244
+   * - nb alone
+     - 292
+     - 392
+   * - nd alone
+     - 260
+     - 328
+
+Wherever the same nodes are struck, the split form flips at a higher charge
+per node than the paper's form. A strike shared by one half of the
+equaliser and its latch node needs 1.2 to 1.3 times the charge of the
+paper's shared nb and nd strike, so the split raises the shared case and
+does not remove it. ne alone flips at 244 fC, below the weakest single node
+of the paper's form (nd, 260 fC). With CLK low both halves are off, and ne
+rests at about 0.88 V, set by leakage. A strike that drives it about a
+threshold below ground turns both halves on and drains nb and nd together.
+Single-node strikes pass through the equaliser in the same way, which is
+why they flip at all. These figures are nominal and cover 0 stored only.
+The critical-charge rows of the specification, on the extracted netlist at
+tt, ss and ff and with both stored values, are pending
+(zidra:spec:dice_qcrit_hold_single, zidra:spec:dice_qcrit_hold_shared).
+
+The injected charge was checked in the same run. With nb and ne struck at
+100 fC each, the integral of each source's current was 99.85 fC, and both
+nodes fell. A hand estimate of the paper's shared nb and nd strike, from
+about 20 fF on nb (an AC check gave 20 fF to 22 fF), the fall of 2.3 V to
+the readers' switching point of 1.0 V and the 120 uA to 140 uA that M10
+supplies until the pulse has decayed below it, gives 106 fC to 113 fC
+against the 108 fC of the study.

@@ -1,0 +1,6 @@
+import os
+import sys
+from pathlib import Path
+
+print(Path(os.environ["STUB_NGSPICE"]).read_text(), end="")
+sys.exit(0)

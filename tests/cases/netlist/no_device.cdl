@@ -1,0 +1,2 @@
+.SUBCKT zi_probe VDD VSS
+.ENDS

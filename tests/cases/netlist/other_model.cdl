@@ -1,0 +1,3 @@
+.SUBCKT zi_probe A Y VDD VSS
+MN0 Y A VSS VSS nokit_nmos m=1 w=1.32u l=0.45u ng=1
+.ENDS

@@ -25,7 +25,9 @@ the pytest tests and then `signoff run signoff/zidra.toml`, and prints
 ## Tools
 
 The machine must provide KLayout, Magic, Netgen and ngspice, the IHP SG13G2
-kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff` is the
+kit under `$PDK_ROOT`, Python 3.11 or later as `python3` (signoff runs the
+project's benches with it, outside the venv), and the sign-off command
+`signoff`. `signoff` is the
 project's sign-off: a library is signed off only when the last line of
 `signoff run` is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that
 every failing item is listed in `signoff/pending`, with its reason, and is
