@@ -6,9 +6,14 @@ PYTHON ?= python3
 ZIDRA_VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/zidra/venv
 VENV_STAMP := $(ZIDRA_VENV)/.zidra-$(shell sha1sum pyproject.toml | cut -c1-12)
 RUN := PYTHONPATH=$(CURDIR) $(ZIDRA_VENV)/bin/python
+# signoff's spacing bench reads the layout with klayout.db from the venv
+export ZIDRA_PYTHON := $(ZIDRA_VENV)/bin/python
 export TMPDIR ?= /tmp
 
-CELLS := zi_inv_1 zi_tie zi_tap zi_fill_1 zi_fill_2
+CELLS := zi_inv_1 zi_tie zi_tap zi_fill_1 zi_fill_2 zi_dicetspc_1
+# flip-flops wait for the sequential characterisation
+SEQUENTIAL := zi_dicetspc_1
+CHARACTERISED := $(filter-out $(SEQUENTIAL),$(CELLS))
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=cells/%.cdl)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -34,7 +39,7 @@ $(VENV_STAMP): pyproject.toml
 
 gds: $(GDS)
 
-$(GDS) &: zidra/template.py zidra/views/gds.py $(CELLS:%=zidra/cells/%.py) | venv
+$(GDS) &: zidra/template.py zidra/views/gds.py $(wildcard zidra/cells/*.py) | venv
 	$(RUN) -m zidra.views.gds --out build/gds $(CELLS)
 
 extract: $(EXTRACTED)
@@ -54,16 +59,13 @@ lib: $(LIBS)
 RUN_NAME := make-$(shell echo $(CURDIR) | sha1sum | cut -c1-8)
 
 $(LIBS) &: $(EXTRACTED) $(GDS) $(CHAR) signoff/zidra.limits.toml | venv
-	$(RUN) -m zidra.char.characterise --out build/lib --report build/char --run $(RUN_NAME) $(CELLS)
-
-# flip-flops modelled from their schematic ports before they have a layout generator
-SEQUENTIAL := zi_dicetspc_1
+	$(RUN) -m zidra.char.characterise --out build/lib --report build/char --run $(RUN_NAME) $(CHARACTERISED)
 
 verilog: build/verilog/zidra.v
 
 build/verilog/zidra.v: zidra/views/verilog.py zidra/views/lef.py $(TYPICAL) $(CELLS:%=zidra/cells/%.py) \
                        $(SEQUENTIAL:%=cells/%.cdl) | venv
-	$(RUN) -m zidra.views.verilog --liberty $(TYPICAL) --cdl cells --out $@ $(CELLS) $(SEQUENTIAL)
+	$(RUN) -m zidra.views.verilog --liberty $(TYPICAL) --cdl cells --out $@ $(CELLS)
 
 # copies the rebuilt views over the committed ones; signoff's rebuilt check compares the two
 views: lef lib verilog

@@ -82,16 +82,29 @@ def obstruction_rects(block: str, layer: str = "Metal1") -> set[tuple[float, ...
     return rects
 
 
-def unpinned_metal1(layout: db.Layout, top: db.Cell) -> set[tuple[float, ...]]:
-    metal = db.Region(top.begin_shapes_rec(layout.layer(*METAL1)))
-    metal -= db.Region(top.begin_shapes_rec(layout.layer(*METAL1_PIN)))
+def obstruction(block: str, layer: str, dbu: float) -> db.Region:
+    found = re.search(r"^  OBS\n(.*?)^  END$", block, re.M | re.S)
+    region = db.Region()
+    current = None
+    for line in (found.group(1).splitlines() if found else []):
+        words = line.split()
+        if words[0] == "LAYER":
+            current = words[1]
+        elif current == layer and words[0] in ("RECT", "POLYGON"):
+            values = [round(float(word)/dbu) for word in words[1:-1]]
+            if words[0] == "RECT":
+                region.insert(db.Box(*values))
+            else:
+                region.insert(db.Polygon([db.Point(*values[k:k + 2]) for k in range(0, len(values), 2)]))
+    return region
+
+
+def unpinned(layout: db.Layout, top: db.Cell, layer=METAL1) -> db.Region:
+    metal = db.Region(top.begin_shapes_rec(layout.layer(*layer)))
+    if layer == METAL1:
+        metal -= db.Region(top.begin_shapes_rec(layout.layer(*METAL1_PIN)))
     metal.merge()
-    rects = set()
-    for poly in metal.each():
-        assert poly.is_box(), f"{top.name} has non-rectangular Metal1 {poly}"
-        box = poly.bbox().to_dtype(layout.dbu)
-        rects.add(tuple(round(value, 3) for value in (box.left, box.bottom, box.right, box.top)))
-    return rects
+    return metal
 
 
 # refused inputs
@@ -244,11 +257,13 @@ def test_library_has_one_macro_per_cell_sized_to_its_boundary(generated, schemat
         assert size(found[name]) == pytest.approx((box.width(), box.height())), name
 
 
-def test_library_puts_unpinned_metal1_under_obs(generated, schematics, layouts):
+@pytest.mark.parametrize("metal, layer", [("Metal1", METAL1), ("Metal2", (10, 0)), ("Metal3", (30, 0))])
+def test_library_puts_unpinned_metal_under_obs(generated, schematics, layouts, metal, layer):
     found = macros(lef.library(generated, schematics, cells.CELLS))
 
     for name in cells.CELLS:
-        assert obstruction_rects(found[name]) == unpinned_metal1(*layouts[name]), name
+        layout, top = layouts[name]
+        assert (obstruction(found[name], metal, layout.dbu) ^ unpinned(layout, top, layer)).is_empty(), name
 
 
 def test_macro_puts_a_hand_made_metal1_bar_under_obs(tmp_path):

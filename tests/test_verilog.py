@@ -346,9 +346,13 @@ def test_flop_refuses_a_missing_schematic(tmp_path):
         verilog.library([FLOP], schematics=tmp_path)
 
 
-def test_flop_leaves_the_combinational_modules_as_committed():
+def test_flop_is_a_library_cell():
+    assert FLOP in cells.CELLS
+
+
+def test_library_matches_the_committed_models():
     committed = blocks((ROOT/"verilog"/"zidra.v").read_text())
-    built = blocks(verilog.library([*cells.CELLS, FLOP], ROOT/"lib"/"zidra_tt_3p30V_25C.lib"))
+    built = blocks(verilog.library(cells.CELLS, ROOT/"lib"/"zidra_tt_3p30V_25C.lib"))
 
     for name in cells.CELLS:
         assert built[name] == committed[name], name
@@ -356,9 +360,9 @@ def test_flop_leaves_the_combinational_modules_as_committed():
 
 def test_library_with_the_flop_has_one_module_per_cell_and_parses(tmp_path):
     path = tmp_path/"zidra.v"
-    path.write_text(verilog.library([*cells.CELLS, FLOP]))
+    path.write_text(verilog.library(cells.CELLS))
 
-    assert sorted(blocks(path.read_text())) == sorted([*cells.CELLS, FLOP])
+    assert sorted(blocks(path.read_text())) == sorted(cells.CELLS)
     run = iverilog(path)
     assert run.returncode == 0, run.stderr
     assert run.stderr == ""
@@ -384,8 +388,8 @@ def test_main_writes_the_flop_named_after_the_cells(tmp_path):
     out = tmp_path/"zidra.v"
 
     assert verilog.main(["--liberty", str(CASES/"inv.lib"), "--cdl", str(ROOT/"cells"), "--out", str(out),
-                         *cells.CELLS, FLOP]) == 0
-    assert out.read_text() == verilog.library([*cells.CELLS, FLOP], CASES/"inv.lib", ROOT/"cells")
+                         *cells.CELLS]) == 0
+    assert out.read_text() == verilog.library(cells.CELLS, CASES/"inv.lib", ROOT/"cells")
 
 
 def test_main_refuses_a_flop_without_a_schematic_and_writes_nothing(tmp_path, capsys):

@@ -12,11 +12,13 @@ from c4m.pdk import ihpsg13g2 as ihp
 from pdkmaster.io.klayout import export2db
 from pdkmaster.io.spice.spice_ import SpiceNetlistFactory
 
-from zidra import cells, template
+from zidra import template
 from zidra.views import gds, lef
 from zidra.views.layers import BOUNDARY
 
 CHECKS = ("drc", "abutment")
+# the five cells of the template trial; the key cell came later and is not re-tried
+TRIED = ("zi_inv_1", "zi_tie", "zi_tap", "zi_fill_1", "zi_fill_2")
 FLOP = "study_dff"
 FLOP_ROW_MAX = 4.62
 FLOP_PINS = {"i": "D", "clk": "CLK", "q": "Q", "vdd": "VDD", "vss": "VSS"}
@@ -51,19 +53,19 @@ def trial(row: float, vss: float, vdd: float, folder: Path, root: Path) -> dict:
     try:
         _, factory = template.new_library(row_height=row, vss_rail=vss, vdd_rail=vdd)
         result["nwell_edge_um"] = round(factory.canvas._well_edge_height, 3)
-        for name in cells.CELLS:
+        for name in TRIED:
             layout = gds.export(name, factory)
             layout.write(str(folder/"build/gds"/f"{name}.gds"))
             if name == "zi_inv_1":
                 inverter = device_widths(layout, layout.cell(name))
-        text = lef.library(folder/"build/gds", folder/"cells", cells.CELLS, row_height=row)
+        text = lef.library(folder/"build/gds", folder/"cells", TRIED, row_height=row)
         (folder/"build/lef/zidra.lef").write_text(text)
     except Exception as error:
         result["generate"] = f"fails: {message(error)}"
         return result
     result["generate"] = "pass"
     figures = dict(zip(("inv_nmos_um", "inv_pmos_um"), inverter))
-    result.update(sign_off(folder, "rails", cells.CELLS, "zidra.lef", CHECKS))
+    result.update(sign_off(folder, "rails", TRIED, "zidra.lef", CHECKS))
 
     # flexcell flip-flop
     if row > FLOP_ROW_MAX:
@@ -147,7 +149,7 @@ def device_widths(layout: db.Layout, top: db.Cell) -> tuple[list[float], list[fl
     return widths(activ - psd - nwell), widths(activ & psd & nwell)
 
 
-def summarise(report: Path, output: str = "", checks=CHECKS, names=cells.CELLS) -> dict:
+def summarise(report: Path, output: str = "", checks=CHECKS, names=TRIED) -> dict:
     """Verdicts of the named checks in one report; anything unread is a failure."""
     if not report.is_file():
         lines = [line.strip() for line in output.splitlines() if line.strip()]

@@ -16,6 +16,11 @@ class LayoutError(Exception):
 
 def export(name: str, factory) -> db.Layout:
     module = cells.module(name)
+    if hasattr(module, "layout"):
+        # assembled from several flexcell parts, with its pins already labelled
+        layout = module.layout(factory)
+        snap_pins(layout, layout.cell(name))
+        return layout
     cell = module.generate(factory)
     layout = export2db(
         cell, gds_layers=ihp.gds_layers, textgds_layers=ihp.textgds_layers,
