@@ -81,9 +81,11 @@ Findings of the design review
        M18b. The shared nb/nd strike on the 22-device netlist
        ``zidra/study/dice_paper.cdl`` is run by the shared-strike study
        ``zidra/study/dice_strike.py``, which reports in
-       ``doc/reports/dice_strike.jsonl``. The spacing check and its failure
-       on an empty net are pending: brief:row:dice_spacing_bd,
-       brief:row:dice_spacing_ac.
+       ``doc/reports/dice_strike.jsonl``. The spacing check
+       ``zidra/measure/spacing.py`` finds the nodes by their labels and fails
+       on a missing label or a net with no diffusion (``tests/test_spacing.py``).
+       Signoff runs it as the bench dice_spacing for the rows dice_spacing_ac
+       and dice_spacing_bd.
    * - R7
      - ORFS routes on make_tracks.tcl (Metal2 at 0.42 um), which meets pins
        on a 0.48 um grid once in 7 columns
@@ -234,10 +236,12 @@ M18's junctions out of the B/D figure.
        reports in ``doc/reports/dice_sizing.jsonl``. The shared-strike study
        ``zidra/study/dice_strike.py`` strikes nb with ne, ne with nd, and nb
        with nd on the 22-device netlist, and reports in
-       ``doc/reports/dice_strike.jsonl``. The layout, the spacing and the
-       critical-charge rows are pending: brief:cell:zi_dicetspc_1,
-       brief:row:dice_spacing_bd, zidra:spec:dice_qcrit_hold_shared,
-       brief:row:dice_qcrit.
+       ``doc/reports/dice_strike.jsonl``. In the layout
+       (``zidra/cells/zi_dicetspc_1.py``) M18a sits with nb's devices and
+       M18b with nd's, and the row dice_spacing_bd measures nb to nd with
+       every junction counted (7.68 um against at least 7.5 um in the
+       signoff run). The critical-charge rows are pending:
+       zidra:spec:dice_qcrit_hold_shared, brief:row:dice_qcrit.
 
 
 Review of the changed plan
@@ -268,10 +272,11 @@ by hand and with schematic-level sketches.
        dice_qcrit_hold_shared strikes nb with ne and ne with nd. The
        shared-strike study ``zidra/study/dice_strike.py`` measures ne alone
        and the shared strikes of both forms at tt, and reports in
-       ``doc/reports/dice_strike.jsonl``. The benches of the rows and the
-       junction distances are pending: zidra:spec:dice_recover_yield,
+       ``doc/reports/dice_strike.jsonl``. The bench dice_spacing reports the
+       ne to nb and ne to nd distances (0.45 um each, one gate length). The
+       benches of the rows are pending: zidra:spec:dice_recover_yield,
        zidra:spec:dice_qcrit_hold_single, zidra:spec:dice_qcrit_hold_shared,
-       brief:row:dice_qcrit, brief:row:dice_spacing_bd.
+       brief:row:dice_qcrit.
    * - T2
      - a second signoff configuration with only the skewed corners is
        refused without a typical and a slow corner, and with them added it
@@ -336,8 +341,10 @@ Review of the template change
      - strikes of one sample share a transient where the state allows, and
        the CI budget is measured on the finger-split netlist with each new
        cell
-     - pending: brief:cell:zi_dicetspc_1, brief:row:dice_qcrit. The budget in
-       ``doc/ci_budget.rst`` was measured before the key cell exists.
+     - The extracted netlist of zi_dicetspc_1 lists 42 fingers. The budget
+       in ``doc/ci_budget.rst`` is measured again with the cell (run
+       ci-2c-4). The strike benches that share a transient are pending:
+       brief:row:dice_qcrit, zidra:spec:dice_qcrit_hold_single.
    * - U2
      - signoff's routed check leaves density out, and a probe block failed
        M1.j and eight other density rules
@@ -361,8 +368,10 @@ Review of the template change
      - medium
      - widest cell 34.56 um, and boundary-row taps at the inner pitch
      - ``template.WIDEST_CELL``, which the LEF writer enforces, with pytest
-       cases at 34.56 um and one site wider (``tests/test_lef.py``). The
-       boundary-row pitch is pending under zidra:routed.
+       cases at 34.56 um and one site wider (``tests/test_lef.py``).
+       zi_dicetspc_1 is 33.12 um wide, and a pytest test holds it within the
+       limit (``tests/test_dicetspc.py``). The boundary-row pitch is pending
+       under zidra:routed.
    * - U5
      - the glitch sensor's 16 um² MOS capacitor at L = 0.45 um needs 27
        fingers and about nine times the overlap capacitance

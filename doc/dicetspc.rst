@@ -6,9 +6,9 @@ zi_dicetspc_1 is the library's upset-hardened key flip-flop. It is the
 TSPC-DICE flip-flop of the paper "TSPC-DICE: A Single Phase Clock High
 Performance SEU Hardened Flip-flop" (Section III), re-sized for the 3.3 V
 thick-oxide devices of the template, with its equaliser drawn as two series
-devices. It captures D on the rising edge of CLK. Its layout is not drawn
-yet, so every figure below comes from the schematic
-``cells/zi_dicetspc_1.cdl`` without parasitics.
+devices. It captures D on the rising edge of CLK. The sizing and strike
+figures below come from the schematic ``cells/zi_dicetspc_1.cdl`` without
+parasitics. The layout and its figures follow in `Layout`_.
 
 .. list-table::
    :header-rows: 1
@@ -83,7 +83,7 @@ confused with pin D. Stored 1 gives na, nb, nc, nd = 1, 0, 1, 0, and stored
    * - M19 to M22
      - C-element
      - M19 (PMOS, gate nb) and M20 (PMOS, gate nd) in series from VDD to Q;
-       M21 (NMOS, gate nb) and M22 (NMOS, gate nd) in series from Q to VSS
+       M21 (NMOS, gate nb) and M22 (NMOS, gate nd) in series from VSS to Q
      - "a C-element output stage" and "Since nodes B and D are both '0',
        output node Q is pulled up to '1'"
 
@@ -92,7 +92,9 @@ M12 and M14 are numbered in the remaining order and connected as in the DICE
 cell of Section II, in which each node is pulled up by a PMOS gated from one
 neighbour and pulled down by an NMOS gated from the other, and every
 assignment is checked against the stored values above. The order of the
-devices within each series pair is not given by the text.
+devices within each series pair is not given by the text. In the C-element
+both stacks put the device gated by nb next to the rail, so that each
+column of the layout shares one gate between its NMOS and its PMOS.
 
 The paper's single M18 has one junction on nb and the other on nd, one gate
 length apart. With 0 stored and CLK low, nb and nd are both high, and a
@@ -174,7 +176,7 @@ the schematic's item of the row to fail on it (-0.54 V at fs_3v0_m40 when
 it was written).
 
 The widths were chosen with a sweep of M7, the equaliser halves and M13/M15
-on the schematic, in run dice-sizing-r1 (``zidra/study/dice_sizing.py``,
+on the schematic, in run dice-sizing-r3 (``zidra/study/dice_sizing.py``,
 output in ``doc/reports/dice_sizing.jsonl``). The table gives the least
 margin over the seven corners, in V.
 
@@ -230,7 +232,7 @@ third finger of M13 and M15 gains 15 mV but moves the limit to the write of
 1, so the sizing stops at six fingers of M7 and two of M13 and M15. The
 variants and their margins at every corner are in the report.
 
-.. list-table:: Write margin at the chosen widths, run dice-sizing-r1 (V)
+.. list-table:: Write margin at the chosen widths, run dice-sizing-r3 (V)
    :header-rows: 1
 
    * - Corner
@@ -287,36 +289,32 @@ C-Q delay and the cost of the split
 
 The delay runs from CLK at 50 % to Q at 50 %, with 10 fF on Q and a
 full-swing CLK ramp of 133 ps (80 ps from 20 % to 80 %), starting from the
-opposite stored value. It was measured in run dice-sizing-r1 on both
+opposite stored value. It was measured in run dice-sizing-r3 on both
 forms at the same widths. Every capture was free of glitches on Q (no
 move back toward the rail that Q leaves by more than 10 % of VDD).
 
-.. list-table:: C-Q delay, run dice-sizing-r1 (ps)
+.. list-table:: C-Q delay, run dice-sizing-r3 (ps)
    :header-rows: 1
 
    * - Corner, edge of Q
      - zi_dicetspc_1
      - 22-device form
    * - tt, rising
-     - 516
-     - 451
+     - 529
+     - 458
    * - tt, falling
-     - 541
-     - 497
+     - 557
+     - 510
    * - ss, rising
-     - 760
-     - 676
+     - 786
+     - 693
    * - ss, falling
-     - 856
-     - 777
+     - 886
+     - 803
 
-Splitting the equaliser costs 44 ps to 83 ps of C-Q delay (9 % to 14 %),
+Splitting the equaliser costs 47 ps to 94 ps of C-Q delay (9 % to 15 %),
 160 mV to 200 mV of margin on the write of 0 and 25 mV to 40 mV on the
-write of 1, because nd is reached through two devices in series. Most of
-the delay is the write of the latch through the equaliser. A hand
-estimate from the C-element's pull-up current (114 uA at tt, both gates
-low, Q at VDD/2) and about 12.6 fF on Q (the 10 fF load and the cell's own)
-puts the C-element's share at about 145 ps.
+write of 1, because nd is reached through two devices in series.
 
 Each kind of figure was measured a second time in the same run. A DC
 operating point of the opened netlist, with x, y and CLK forced to their
@@ -341,9 +339,9 @@ the old value nor the new one stops the study with an error. Each case
 first runs at zero charge, where an upset is an error, then at the ceiling
 of 1024 fC, and then takes 8 bisection steps, which leave a bracket of
 4 fC. The table gives the least charge per node that flipped, the upper end
-of the bracket, from run dice-strike-r2 (``doc/reports/dice_strike.jsonl``).
+of the bracket, from run dice-strike-r4 (``doc/reports/dice_strike.jsonl``).
 
-.. list-table:: Critical charge per node, tt, CLK low, 0 stored, run dice-strike-r2
+.. list-table:: Critical charge per node, tt, CLK low, 0 stored, run dice-strike-r4
    :header-rows: 1
 
    * - Nodes struck
@@ -360,9 +358,9 @@ of the bracket, from run dice-strike-r2 (``doc/reports/dice_strike.jsonl``).
      - 132
    * - ne alone
      - no node ne
-     - 244
+     - 248
    * - nb alone
-     - 292
+     - 288
      - 392
    * - nd alone
      - 260
@@ -372,7 +370,7 @@ Wherever the same nodes are struck, the split form flips at a higher charge
 per node than the paper's form. A strike shared by one half of the
 equaliser and its latch node needs 1.2 to 1.3 times the charge of the
 paper's shared nb and nd strike, so the split raises the shared case and
-does not remove it. ne alone flips at 244 fC, below the weakest single node
+does not remove it. ne alone flips at 248 fC, below the weakest single node
 of the paper's form (nd, 260 fC). With CLK low both halves are off, and ne
 rests at about 0.88 V, set by leakage. A strike that drives it about a
 threshold below ground turns both halves on and drains nb and nd together.
@@ -389,3 +387,166 @@ about 20 fF on nb (an AC check gave 20 fF to 22 fF), the fall of 2.3 V to
 the readers' switching point of 1.0 V and the 120 uA to 140 uA that M10
 supplies until the pulse has decayed below it, gives 106 fC to 113 fC
 against the 108 fC of the study.
+
+
+Layout
+======
+
+PDKMaster cannot route the cross-coupled DICE nets in the middle band of a
+4.62 um row, so the cell is assembled from ten flexcell parts on the Zidra
+frame, placed side by side, and wired above them in Metal2 and Metal3
+(``zidra/cells/zi_dicetspc_1.py``, with the parts in
+``zidra/cells/dice_parts.py``). Each part places its devices with shared
+diffusion and gate poly only. A one-site fill at each end keeps the wiring
+half a Metal2 space inside the cell sides.
+
+.. list-table:: Parts, left to right
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Width (um)
+   * - na
+     - M12, M13 (two fingers)
+     - 2.40
+   * - nb
+     - M10, M11
+     - 1.44
+   * - stage3
+     - M7 (six fingers), M8 and M9 (two stacks)
+     - 5.76
+   * - eq_b
+     - M18a (six fingers)
+     - 5.76
+   * - stage1
+     - M1, M2, M3
+     - 2.40
+   * - stage2
+     - M4, M5, M6
+     - 2.40
+   * - celem
+     - M19 to M22
+     - 2.40
+   * - eq_d
+     - M18b (six fingers)
+     - 5.76
+   * - nd
+     - M16, M17
+     - 1.44
+   * - nc
+     - M14, M15 (two fingers)
+     - 2.40
+
+na and nc sit at the two ends of the cell. nb's devices fill the left half
+and nd's the right half, with the TSPC stages and the C-element between
+them, and each equaliser half sits with its own latch node.
+
+Every net with more than one Metal1 piece gets one horizontal Metal3 track
+(y = 0.21 um + k × 0.42 um, k from 1 to 9), and each piece a Via1 and a
+vertical Metal2 drop to that track. A depth-first search assigns the tracks,
+longest net first, and keeps every drop 0.21 um (M2.b) from the drops of
+other nets and every Via1 0.22 um (V1.b) from the others. It gives up with
+an error after 200 000 trials, so a change that leaves no routing stops
+``make gds`` rather than drawing a short. A gate pad's Metal1 column, which
+flexcell draws over the full row, is cut back to the pad (0.43 um, for
+M1.d), and a short drop is lengthened to 0.72 um for M2.d. The LEF marks
+every Metal2 and Metal3 shape as an obstruction. The pins D, CLK and Q are
+Metal1 bars like those of every other cell, and the nets na, nb, nc, nd and
+ne carry labels on Metal3.
+
+The cell is 33.12 um (69 sites) wide and 153.01 um² in area, within the
+34.56 um that fits between two taps. It has 42 fingers, 27 NMOS and 15
+PMOS.
+
+.. list-table:: Area
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um²)
+     - zi_dicetspc_1 against it
+   * - zi_dicetspc_1
+     - 33.12 by 4.62
+     - 153.01
+     -
+   * - sg13g2_dfrbp_1 (kit, 1.2 V, with reset)
+     - 13.92 by 3.78
+     - 52.62
+     - 2.9 times
+   * - dff_x1 (c4m-pdk-ihpsg13g2 0.1.3, 3.3 V)
+     - 12.00 by 5.53
+     - 66.36
+     - 2.3 times
+
+The paper gives 18.62 um² for its 22 transistors in a 65 nm process, which
+is context only.
+
+Signoff's drc, abutment, lvs, pex, lef, original and logic checks pass on
+the cell, logic at all nine corners, and dice_write_margin passes on the
+extracted netlist with 0.3646 V at ss, the least of its seven corners. The
+Liberty of the cell comes with its sequential characterisation and is
+pending.
+
+
+Node spacing
+------------
+
+``zidra/measure/spacing.py`` reads the GDS with klayout.db, extracts the
+connectivity on the kit's layers, finds each labelled net's source and
+drain diffusion, and reports the least edge-to-edge distance between them.
+Every junction counts, including those of the equaliser halves. Signoff
+runs it as the [[bench]] dice_spacing at tt only, because the geometry is
+the same at every corner. The rows dice_spacing_ac and dice_spacing_bd are
+the project's own, with limits set from this layout.
+
+.. list-table:: Spacing, signoff run of 2026-12-20
+   :header-rows: 1
+
+   * - Nodes
+     - Distance (um)
+     - Row
+   * - na to nc
+     - 29.38
+     - dice_spacing_ac, at least 29.0
+   * - nb to nd
+     - 7.68
+     - dice_spacing_bd, at least 7.5
+   * - ne to nb
+     - 0.45
+     - reported
+   * - ne to nd
+     - 0.45
+     - reported
+
+ne shares each equaliser half with one latch node, so it lies one gate
+length from nb and from nd by construction. nb and nd are 7.68 um apart,
+separated by the TSPC stages and the C-element.
+
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of
+the project, followed by ``make gds extract``. Each must turn a passing item
+into a failing one. The results are those of the signoff run of
+2026-12-20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Fault
+     - Change, in generator and schematic alike
+     - Caught by
+   * - dice_no_m18
+     - M18a and M18b left out
+     - logic: Q stays at 0 V where the model says 1
+   * - dice_d_clk_swapped
+     - pins D and CLK swapped
+     - logic: Q differs from the model in 28 of 48 steps
+   * - dice_ac_adjacent
+     - the na and nc parts placed side by side
+     - dice_spacing_ac: 2.02 um against at least 29.0 um
+   * - dice_weak_equaliser
+     - both equaliser halves at the minimum width
+     - dice_write_margin: 0.1545 V at ss against at least 0.3 V

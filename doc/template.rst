@@ -281,7 +281,9 @@ Pins
 ====
 
 Signal pins are vertical Metal1 bars. Metal2 and the layers above are left
-free for routing, and no cell draws them. Every signal pin must hold a Via1
+free for routing. The one exception is zi_dicetspc_1, whose internal wiring
+runs in Metal2 and Metal3 and is marked as an obstruction in the LEF (see
+the zi_dicetspc_1 circuit document, Layout). Every signal pin must hold a Via1
 landing centred on a vertical routing track at x = 0.24 + k × 0.48 um from
 the cell origin.
 
@@ -390,7 +392,8 @@ built yet and is held by the pending row zidra:routed.
        do not fit between taps.
    * - widest cell 34.56 um (72 sites)
      - fits in the 35.04 um between two zi_tap cells 36 um apart. The LEF
-       writer refuses a wider cell.
+       writer refuses a wider cell. The widest cell today is zi_dicetspc_1,
+       33.12 um.
    * - Metal1 followpins 1.20 um wide on both VDD and VSS
      - OpenROAD gives both nets one followpins width. At 1.20 um the VSS
        stripe covers exactly the merged VSS rail of two rows, and the VDD

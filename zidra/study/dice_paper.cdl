@@ -28,6 +28,6 @@ MM18 nb CLK nd VSS sg13_hv_nmos m=1 w=7.92u l=0.45u ng=6
 * c-element
 MM19 s4 nb VDD VDD sg13_hv_pmos m=1 w=1.135u l=0.45u ng=1
 MM20 Q nd s4 VDD sg13_hv_pmos m=1 w=1.135u l=0.45u ng=1
-MM21 Q nb s5 VSS sg13_hv_nmos m=1 w=1.32u l=0.45u ng=1
-MM22 s5 nd VSS VSS sg13_hv_nmos m=1 w=1.32u l=0.45u ng=1
+MM21 s5 nb VSS VSS sg13_hv_nmos m=1 w=1.32u l=0.45u ng=1
+MM22 Q nd s5 VSS sg13_hv_nmos m=1 w=1.32u l=0.45u ng=1
 .ENDS
