@@ -62,6 +62,31 @@ Run ci-2c-3 ran ``.ci/run`` whole in the same way on a fresh clone of commit
 78 s and ended SIGNOFF OPEN with the same open items. The steps of that run
 were not timed one by one.
 
+Run ci-2c-4 ran ``.ci/run`` whole in the same way on a fresh clone of commit
+3beed4d, with zi_dicetspc_1 drawn (42 fingers in its extracted netlist),
+its write-margin and spacing benches and four planted faults (483 tests).
+It took 229 s and ended SIGNOFF OPEN with routed, liberty, arcs and spec
+open. Signoff's checks run in parallel, and the times it printed for them
+overlap.
+
+.. list-table:: Signoff checks in run ci-2c-4
+   :header-rows: 1
+
+   * - Check
+     - Time (s)
+   * - faults (four patched copies, each rebuilt with ``make gds extract``)
+     - 100
+   * - logic (46 items, nine corners)
+     - 66
+   * - spec (dice_write at seven corners, dice_spacing once)
+     - 35
+   * - arcs
+     - 34
+   * - abutment
+     - 26
+   * - drc
+     - 15
+
 The characterisation of zi_inv_1 is 30 ngspice jobs of five transients each
 (two input edges, five slews, three corners) and three operating points
 for each of the two logic cells. It uses 7.6 s of the 45-minute goal. The

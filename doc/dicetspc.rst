@@ -483,7 +483,8 @@ is context only.
 
 Signoff's drc, abutment, lvs, pex, lef, original and logic checks pass on
 the cell, logic at all nine corners, and dice_write_margin passes on the
-extracted netlist with 0.3646 V at ss, the least of its seven corners. The
+extracted netlist with 0.3646 V at ss, the least of its seven corners, in
+run ci-2c-4 (commit 3beed4d). The
 Liberty of the cell comes with its sequential characterisation and is
 pending.
 
@@ -499,7 +500,7 @@ runs it as the [[bench]] dice_spacing at tt only, because the geometry is
 the same at every corner. The rows dice_spacing_ac and dice_spacing_bd are
 the project's own, with limits set from this layout.
 
-.. list-table:: Spacing, signoff run of 2026-12-20
+.. list-table:: Spacing, run ci-2c-4 (commit 3beed4d)
    :header-rows: 1
 
    * - Nodes
@@ -528,8 +529,7 @@ Planted faults
 
 Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of
 the project, followed by ``make gds extract``. Each must turn a passing item
-into a failing one. The results are those of the signoff run of
-2026-12-20.
+into a failing one. The results are those of run ci-2c-4 (commit 3beed4d).
 
 .. list-table::
    :header-rows: 1
