@@ -550,3 +550,53 @@ into a failing one. The results are those of run ci-2c-4 (commit 3beed4d).
    * - dice_weak_equaliser
      - both equaliser halves at the minimum width
      - dice_write_margin: 0.1545 V at ss against at least 0.3 V
+
+
+CLK-high retention
+==================
+
+The cell is hardened while CLK is low. While CLK is high, the TSPC stage
+nodes x and y are dynamic, and a clock parked high lets them leak until the
+leak writes the latch through M7, or through M8 and M9, and the equaliser.
+The block keeps the key register's clock low except during a load.
+
+The bench ``zidra/char/dice_retention.py`` (signoff's [[bench]]
+dice_retention for the locked row dice_clk_high_retention, at least 10 us at
+ff_3v6_125 and fs_3v6_125) captures a value on a rising CLK edge, checks it
+20 ns later, and then leaves CLK high. The value counts as lost at the
+first crossing of VDD/2 by Q or by any of na, nb, nc and nd, away from its
+stored level. Each stored value is run with D at 0 and at 1 after the edge,
+and held_us is the least of the four. A case that holds for 1000 us is
+reported at that ceiling with a note. One coarse 1 ms transient (0.5 us
+steps, Gear integration) finds the loss, and a fine run with 8000 points
+over twice that time measures it, repeated at most three times over a
+doubled span if the value still holds.
+
+In every case the worst is stored 1 with D at 0 after the edge. y then
+floats high, x floats low and is lifted by the leakage of M2 from s1, and
+once x has risen a few hundred millivolts M5 drains y and M7 writes a 0.
+
+.. list-table:: held_us from signoff runs on commit 66da6cb (signoff sim for the schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Extracted netlist (us)
+     - Schematic (us)
+   * - ff_3v6_125
+     - 13.41
+     - 10.53
+   * - fs_3v6_125
+     - 106.16
+     - 109.32
+   * - tt
+     - 1000 (ceiling)
+     - 1000 (ceiling)
+
+The row is met, narrowly at ff_3v6_125 (34 % above the limit on the
+extracted netlist). A weaker M3, a stronger M2 or less capacitance on x or
+y would reduce it. A charge balance at ff_3v6_125 on the schematic, from
+the leakage into x (0.101 nA from a DC run), the capacitance of x (1.87 fF)
+and of y (20.6 fF), and the coupling of y's fall into x through M5, gives
+11.6 us against the bench's 10.53 us. On the extracted netlist the same
+estimate gives 19.0 us against 13.41 us. ``tests/test_dice_retention.py``
+holds the schematic comparison within a factor of two.
