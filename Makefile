@@ -11,9 +11,8 @@ export ZIDRA_PYTHON := $(ZIDRA_VENV)/bin/python
 export TMPDIR ?= /tmp
 
 CELLS := zi_inv_1 zi_tie zi_tap zi_fill_1 zi_fill_2 zi_dicetspc_1
-# flip-flops wait for the sequential characterisation
+# flip-flops, whose Verilog ports come from their schematics
 SEQUENTIAL := zi_dicetspc_1
-CHARACTERISED := $(filter-out $(SEQUENTIAL),$(CELLS))
 GDS := $(CELLS:%=build/gds/%.gds)
 CDL := $(CELLS:%=cells/%.cdl)
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -59,7 +58,7 @@ lib: $(LIBS)
 RUN_NAME := make-$(shell echo $(CURDIR) | sha1sum | cut -c1-8)
 
 $(LIBS) &: $(EXTRACTED) $(GDS) $(CHAR) signoff/zidra.limits.toml | venv
-	$(RUN) -m zidra.char.characterise --out build/lib --report build/char --run $(RUN_NAME) $(CHARACTERISED)
+	$(RUN) -m zidra.char.characterise --out build/lib --report build/char --run $(RUN_NAME) $(CELLS)
 
 verilog: build/verilog/zidra.v
 

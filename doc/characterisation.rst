@@ -152,6 +152,128 @@ The largest load is each output's ``max_capacitance``, and the largest slew
 is ``default_max_transition`` and each pin's ``max_transition``.
 
 
+Flip-flops
+==========
+
+``zidra.char.sequential`` characterises zi_dicetspc_1 on its extracted
+netlist in the same runs as the other cells. Its cell group holds an ``ff``
+group (``IQ``, ``IQN``) with next_state "D" and clocked_on "CLK", and Q's
+function is "IQ".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Pin
+     - Tables
+   * - Q
+     - a rising_edge arc from CLK (non_unate), delay and slew 5 by 5 in
+       clock slew and Q load on the grid above; internal power holding the
+       whole energy of a capturing edge, less leakage and the load's CV²
+   * - D
+     - setup_rising and hold_rising, rise and fall constraints, 3 by 3 in
+       data slew and clock slew (0.02, 0.3 and 3.5 ns); internal power per D
+       edge with CLK low and with CLK high
+   * - CLK
+     - ``clock : true``; min_pulse_width, rise for the high pulse and fall
+       for the low pulse, at clock slews of 0.02, 0.3 and 3.5 ns; internal
+       power per CLK rise with D and Q steady at 0 and at 1, and one mean
+       figure per CLK fall
+
+A capture counts as good when Q ends within 10 % of VDD of the right level
+and its last 50 % crossing comes no later than 10 % past the table's own
+clock-to-Q delay for the same clock slew and 2 fF. Setup, hold and each
+pulse width are the least separation that still gives a good capture,
+found by bisection in at most 8 steps on transients of at most 40 ns, and
+the table takes the passing end of the last bracket. A bisection that would
+need more steps stops the run. Most points start from a neighbouring
+point's result with fewer steps, and all the searches of one table run in
+one ngspice process driven through its pipe. Setup and hold are negative
+where the data edge may come after the clock edge.
+
+signoff's arcs check simulates each constraint again at one grid point. It
+requires the cell to work at the table value plus the larger of 5 %, 2 ps
+and 3 % of C-Q, and to be disturbed at the table value less the larger of
+30 %, 10 % of C-Q, 5 % of the ramp and 2 ps, where disturbed means a wrong
+value, a larger glitch, or more than 1 % of push-out. With the criterion
+above, every constraint of the three corners passed in the working tree on
+commit 1d43260. The points it tested at tt were:
+
+.. list-table:: Constraints tested by signoff at tt (ps)
+   :header-rows: 1
+
+   * - Constraint
+     - Slews
+     - Table
+     - Works at
+     - Disturbed at
+   * - setup, D falling
+     - CLK 20, D 300
+     - 251.7
+     - 267.6
+     - 176.2
+   * - setup, D rising
+     - CLK 300, D 20
+     - -35.9
+     - -19.9
+     - -89.2
+   * - hold, D rising
+     - CLK 300, D 20
+     - 290.8
+     - 306.8
+     - 203.6
+   * - hold, D falling
+     - CLK 20, D 300
+     - -141.1
+     - -125.1
+     - -194.4
+   * - CLK high pulse
+     - CLK 20
+     - 497.6
+     - 522.5
+     - 348.3
+   * - CLK low pulse
+     - CLK 20
+     - 469.9
+     - 493.4
+     - 328.9
+
+Three choices differ from the combinational cells.
+
+- Leakage is given for the four states of D and Q with CLK low only. With
+  CLK high, x or y floats, and in a DC operating point two of the four
+  states lose Q while ``D*CLK*Q`` draws 0.24 mW at tt as y settles at
+  mid-rail and M7 fights M8 and M9. That figure is not a leakage of the
+  working cell, so no CLK-high state is listed.
+- Every measured clock edge starts from CLK high with a fast fall before
+  it. The middle node ne of the equaliser floats while CLK is low, and its
+  level comes from the preceding high phase. Started from set node levels
+  instead, Q rose 20 ps to 28 ps late and missed signoff's tt delay check.
+- The energy of a CLK fall is the mean over both stored values. After a
+  capture of 1 the next fall costs 23 fJ more at tt than after a quiet rise,
+  and no pin or state of the Liberty shows which one came before.
+
+``make lib`` took 4 min 50 s on two cores (``taskset -c 0,1``) with the
+flip-flop, against 7.6 s for the combinational cells alone.
+
+The flip-flop's figures are measured a second time in
+``tests/test_char_sequential.py``. A hand-written deck
+(``tests/cases/sequential/setup_fall_tt.sp``) sweeps the data edge in 5 ps
+steps for D falling at tt (D 300 ps, CLK 20 ps, 2 fF) and finds the 10 %
+push-out at 246.6 ps. The characteriser's full search gives 247.9 ps there
+and the committed table, started from a neighbour, 251.7 ps. The test holds
+them within 12 ps, and a rising D at the same point needs -35 ps, so a
+swapped edge or a factor of two fails. The CLK pin capacitance (55.2 fF
+rise, 52.5 fF fall at tt) is compared with the oxide capacitance of the 17
+CLK-gated fingers plus overlap and wiring, 67.4 fF, at ratios of 0.82 and
+0.78 against a bound of 0.6 to 1.0.
+
+At tt, Q rises into 200 fF with a slew of 3.8 ns (6.1 ns at ss), beyond
+its max_transition of 3.5 ns, although its max_capacitance is the grid's
+0.2 pF. A block that loads Q near that limit must take the slew from the
+tables.
+
+
 Verilog timing
 ==============
 
@@ -160,7 +282,10 @@ written and gives every combinational arc a specify path. Its rise and fall
 delays are the ``cell_rise`` and ``cell_fall`` entries at the second slew
 and the second load (80 ps, 10 fF), rounded to 1 ps. A non-positive delay
 at that point stops the generator, because a Verilog path delay can't hold
-it.
+it. A flip-flop gets a path from its clock edge to Q at the same point and a
+``$setuphold`` check with the setup and hold at the second data and clock
+slew (300 ps), each from its worse data edge. A clock arc without both
+setup and hold stops the generator.
 
 
 Results

@@ -484,9 +484,10 @@ is context only.
 Signoff's drc, abutment, lvs, pex, lef, original and logic checks pass on
 the cell, logic at all nine corners, and dice_write_margin passes on the
 extracted netlist with 0.3646 V at ss, the least of its seven corners, in
-run ci-2c-4 (commit 3beed4d). The
-Liberty of the cell comes with its sequential characterisation and is
-pending.
+run ci-2c-4 (commit 3beed4d). Its Liberty, with clock-to-Q, setup, hold and
+pulse-width tables, is described in the Zidra characterisation document
+(Flip-flops), and signoff's liberty and arcs checks pass on it at tt, ss and
+ff. 
 
 
 Node spacing

@@ -274,9 +274,38 @@ def test_flop_takes_its_clock_to_output_delay_from_the_typical_liberty(tmp_path)
     path = tmp_path/"zidra.v"
     path.write_text(verilog.library([FLOP], CASES/"dicetspc.lib"))
 
-    assert "  specify\n    (posedge CLK => (Q : D)) = (0.284, 0.247);\n  endspecify\n" in path.read_text()
+    assert ("  specify\n    (posedge CLK => (Q : D)) = (0.284, 0.247);\n"
+            "    $setuphold(posedge CLK, D, 0.105, 0.023);\n  endspecify\n") in path.read_text()
     run = iverilog(path)
     assert run.returncode == 0, run.stderr
+
+
+def swap_edges(text: str, check: str) -> str:
+    """The rise and fall constraint tables of one check exchanged."""
+    start = text.index(f"timing_type : {check}_rising;")
+    end = text.index("timing ()", start) if "timing ()" in text[start:] else len(text)
+    block = text[start:end]
+    swapped = block.replace("rise_constraint", "@").replace("fall_constraint", "rise_constraint").replace("@", "fall_constraint")
+    return text[:start] + swapped + text[end:]
+
+
+@pytest.mark.parametrize("check", ["setup", "hold"])
+def test_flop_checks_take_the_worse_data_edge_in_either_order(tmp_path, check):
+    path = tmp_path/"dicetspc.lib"
+    path.write_text(swap_edges((CASES/"dicetspc.lib").read_text(), check))
+
+    assert verilog.typical_checks(path) == {FLOP: {"setup": 0.105, "hold": 0.023}}
+
+
+def test_flop_with_a_clock_arc_and_no_hold_is_refused(tmp_path):
+    text = (CASES/"dicetspc.lib").read_text()
+    start = text.index("      timing () {\n        related_pin : \"CLK\";\n        timing_type : hold_rising;")
+    end = text.index("      }\n    }\n    pin (CLK)", start) + len("      }\n")
+    path = tmp_path/"dicetspc.lib"
+    path.write_text(text[:start] + text[end:])
+
+    with pytest.raises(liberty.LibertyError, match="no hold arc"):
+        verilog.library([FLOP], path)
 
 
 def test_typical_delays_leave_out_setup_and_hold():

@@ -45,5 +45,9 @@ module zi_dicetspc_1 (D, CLK, Q);
   output Q;
   reg Q;
   always @(posedge CLK) Q <= D;
+  specify
+    (posedge CLK => (Q : D)) = (0.611, 0.611);
+    $setuphold(posedge CLK, D, 0.291, 0.324);
+  endspecify
 endmodule
 `endcelldefine

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from zidra import cells
-from zidra.char import bench, liberty, logic, spice
+from zidra.char import bench, liberty, logic, sequential, spice
 from zidra.views import lef
 
 # a zi_inv_1 input is about 5.5 fF, so the loads run from a bare output through about fifteen
@@ -105,22 +105,32 @@ def area(gds: Path, name: str) -> float:
     return round(width*height, 6)
 
 
-def characterise(corner: spice.Corner, names: list[str], extracted: Path, gds: Path,
-                 folder: Path, grid: liberty.Grid = GRID) -> list[liberty.Result]:
-    described = {name: describe(name, extracted) if cells.module(name).FUNCTION else None for name in names}
+def characterise(corner: spice.Corner, names: list[str], extracted: Path, gds: Path, folder: Path,
+                 grid: liberty.Grid = GRID, searches: dict | None = None) -> list[liberty.Result]:
+    """Results in the order of names; searches, where given, gathers the flip-flops' searches."""
+    flops = {name: sequential.describe(name, extracted) for name in names if name in sequential.FLOPS}
+    described = {name: describe(name, extracted) if cells.module(name).FUNCTION else None
+                 for name in names if name not in flops}
     jobs = [job for cell in described.values() if cell for job in jobs_for(cell, corner, grid)]
+    jobs += [job for flop in flops.values() for job in sequential.jobs_for(flop, corner, grid)]
     values = spice.run_all(jobs, folder) if jobs else {}
     results = []
-    for name, cell in described.items():
-        if cell is None:
+    for name in names:
+        if name in flops:
+            result, found = sequential.assemble(flops[name], corner, grid, values, area(gds, name), folder)
+            if searches is not None:
+                searches[name] = found
+            results.append(result)
+        elif described[name] is None:
             module = cells.module(name)
             results.append(liberty.Result(name, area(gds, name), [], [], dict(module.FUNCTION)))
         else:
-            results.append(assemble(cell, corner, grid, values, area(gds, name)))
+            results.append(assemble(described[name], corner, grid, values, area(gds, name)))
     return results
 
 
-def report(corner: spice.Corner, run: str, results: list[liberty.Result], grid: liberty.Grid = GRID) -> dict:
+def report(corner: spice.Corner, run: str, results: list[liberty.Result], grid: liberty.Grid = GRID,
+           searches: dict | None = None) -> dict:
     cells_report = {}
     for result in results:
         entry = {"area_um2": result.area,
@@ -133,6 +143,19 @@ def report(corner: spice.Corner, run: str, results: list[liberty.Result], grid: 
                        "slew_ps": (getattr(timing, edge).slew*1e12).round(3).tolist(),
                        "energy_fj": (getattr(timing, edge).energy*1e15).round(4).tolist()}
                 for edge in EDGES}
+        if result.constraints:
+            entry["constraints_ps"] = {
+                f"{constraint.kind} {constraint.pin}": {edge: (getattr(constraint, edge)*1e12).round(2).tolist()
+                                                        for edge in EDGES}
+                for constraint in result.constraints}
+        if result.powers:
+            entry["input_energy_fj"] = {f"{power.pin} {edge} when {power.when or 'always'}":
+                                        (getattr(power, edge)*1e15).round(4).tolist()
+                                        for power in result.powers for edge in EDGES if getattr(power, edge) is not None}
+        if searches and result.name in searches:
+            entry["searches"] = {name: [[{"ps": round(point.value*1e12, 3), "steps": point.steps, "start": point.start}
+                                         for point in row] for row in found]
+                                 for name, found in searches[result.name].items()}
         cells_report[result.name] = entry
     return {"run": run, "corner": corner.name, "process": corner.process, "vdd": corner.vdd,
             "temp": corner.temp, "slews_ps": [s*1e12 for s in grid.slews],
@@ -161,12 +184,14 @@ def main(argv=None) -> int:
             shutil.rmtree(runs)
         for name in chosen:
             corner = known[name]
-            results = characterise(corner, args.cells, Path(args.extracted), Path(args.gds), runs/name)
+            searches = {}
+            results = characterise(corner, args.cells, Path(args.extracted), Path(args.gds), runs/name,
+                                   searches=searches)
             path = Path(args.out)/f"{liberty.library_name(corner)}.lib"
             liberty.write(liberty.library(corner, GRID, results), path)
             summary = Path(args.report)/f"{name}.json"
             summary.parent.mkdir(parents=True, exist_ok=True)
-            summary.write_text(json.dumps(report(corner, args.run, results), indent=1) + "\n")
+            summary.write_text(json.dumps(report(corner, args.run, results, searches=searches), indent=1) + "\n")
             print(f"char: {path}")
     except (spice.SpiceError, liberty.LibertyError, logic.LogicError, lef.LefError, KeyError) as error:
         print(f"char: {error}", file=sys.stderr)

@@ -79,7 +79,8 @@ def module(name: str, pins: list[str], function: dict[str, str],
 
 
 def flop(name: str, directions: dict[str, str], sequential: Flop,
-         arcs: dict[tuple[str, str], tuple[float, float]] | None = None) -> str:
+         arcs: dict[tuple[str, str], tuple[float, float]] | None = None,
+         checks: dict[str, float] | None = None) -> str:
     data, clock, output, edge = sequential
     if edge not in EDGES:
         raise VerilogError(f"{name}: clock edge '{edge}' is neither posedge nor negedge")
@@ -104,12 +105,15 @@ def flop(name: str, directions: dict[str, str], sequential: Flop,
         if others:
             raise VerilogError(f"{name}: Liberty arc(s) {', '.join(others)} have no path in the flip-flop model")
         delay = arcs[(source, output)]
+        if checks is None or sorted(checks) != ["hold", "setup"]:
+            raise VerilogError(f"{name}: the typical Liberty gives a clock arc but not both setup and hold")
 
     lines = ["`celldefine", f"module {name} ({', '.join(ports)});"]
     lines += [f"  input {pin};" for pin in ports if pin != output]
     lines += [f"  output {output};", f"  reg {output};", f"  always @({edge} {clock}) {output} <= {data};"]
     if delay:
         lines += ["  specify", f"    ({edge} {clock} => ({output} : {data})) = ({delay[0]:.3f}, {delay[1]:.3f});",
+                  f"    $setuphold({edge} {clock}, {data}, {checks['setup']:.3f}, {checks['hold']:.3f});",
                   "  endspecify"]
     lines += ["endmodule", "`endcelldefine", ""]
     return "\n".join(lines)
@@ -146,8 +150,20 @@ def typical_delays(path: Path) -> dict[str, dict[tuple[str, str], tuple[float, f
     return found
 
 
+def typical_checks(path: Path) -> dict[str, dict[str, float]]:
+    """Setup and hold in ns of each flip-flop at liberty.SETUPHOLD_POINT, each from its worse data edge."""
+    found = {}
+    for cell in liberty.read(path).get_groups("cell"):
+        kinds = [liberty.unquote(timing["timing_type"]) for pin in cell.get_groups("pin")
+                 for timing in pin.get_groups("timing") if "timing_type" in timing]
+        if any(kind.startswith(("setup_", "hold_")) for kind in kinds):
+            found[cell.args[0]] = {check: value for check, (_, value) in liberty.setuphold(cell).items()}
+    return found
+
+
 def library(names, typical: Path | None = None, schematics: Path = Path(SCHEMATICS)) -> str:
     delays = typical_delays(typical) if typical else {}
+    checks = typical_checks(typical) if typical else {}
     parts = [HEADER.format(liberty=Path(typical).name if typical else "none")]
     for name in names:
         if name in SEQUENTIAL:
@@ -155,7 +171,7 @@ def library(names, typical: Path | None = None, schematics: Path = Path(SCHEMATI
                 directions = lef.read_directions(Path(schematics)/f"{name}.cdl", name)
             except lef.LefError as error:
                 raise VerilogError(str(error)) from None
-            parts.append(flop(name, directions, SEQUENTIAL[name], delays.get(name)))
+            parts.append(flop(name, directions, SEQUENTIAL[name], delays.get(name), checks.get(name)))
             continue
 
         cell = cells.module(name)
