@@ -94,3 +94,47 @@ venv takes the largest share today. Setup and hold tables, critical
 charges and the Monte Carlo rows, which the plan prices at most of the
 budget, come with the flip-flop, block and hardening items, and each of
 them measures its own steps on two cores.
+
+Runs ci-2c-5 and ci-2c-6 were made on fresh clones of commit b4ea077, with
+the Liberty of zi_dicetspc_1 (setup, hold and pulse-width searches) and its
+retention bench. Run ci-2c-5 ran ``.ci/run`` whole on cores 0 and 1 and took
+526 s, ending SIGNOFF OPEN with only routed and spec open. Run ci-2c-6 timed
+the make targets one after another on cores 2 and 3 at the same time.
+
+.. list-table:: Steps in run ci-2c-6
+   :header-rows: 1
+
+   * - Step
+     - Target
+     - Time (s)
+   * - venv with the pinned packages
+     - ``make venv``
+     - 28.0
+   * - layouts
+     - ``make gds``
+     - 2.0
+   * - extraction
+     - ``make extract``
+     - 1.4
+   * - LEF
+     - ``make lef``
+     - 1.7
+   * - characterisation and Liberty, three corners, with the flip-flop
+     - ``make lib``
+     - 290.2
+   * - Verilog
+     - ``make verilog``
+     - 2.1
+   * - pytest, 549 tests
+     - ``make pytest``
+     - 33.3
+   * - ``signoff run signoff/zidra.toml``
+     - ``make signoff``
+     - 165.6
+   * - total
+     -
+     - 524.3
+
+The flip-flop's constraint searches take most of ``make lib``, and the four
+planted faults most of the signoff run.
+

@@ -167,13 +167,9 @@ higher of nb and nd. margin_v is the smaller of the two.
 The bench is ``zidra/char/dice_write.py``, which signoff runs as the
 [[bench]] dice_write for the locked row dice_write_margin (at least 0.3 V at
 tt, ss, ff, fs_3v0_m40, fs_3v0_125, sf_3v0_m40 and sf_3v0_125). It reads
-whatever netlist signoff passes, so the same bench judges the extracted
-netlist once the layout exists. Until then signoff holds the schematic to
-the row, and the row itself stays on ``signoff/pending``.
-The [[fault]] dice_weak_m7 (``tests/faults/dice_weak_m7.patch``) cuts M7 to
-two fingers in a copy of the project, and signoff's faults check requires
-the schematic's item of the row to fail on it (-0.54 V at fs_3v0_m40 when
-it was written).
+whatever netlist signoff passes, which is the extracted netlist now that the
+layout exists. The planted fault dice_weak_equaliser (see `Planted
+faults`_) must fail this row.
 
 The widths were chosen with a sweep of M7, the equaliser halves and M13/M15
 on the schematic, in run dice-sizing-r3 (``zidra/study/dice_sizing.py``,
