@@ -112,7 +112,11 @@ Findings of the design review
      - high
      - an identical inverter on N, and a check that the extracted capacitance
        on P and N agrees within 10 aF before Monte Carlo
-     - pending: brief:row:puf_balance
+     - The schematic ``cells/zi_puf_1.cdl`` has identical three-inverter
+       chains on P and N (``doc/puf.rst``). The balance check
+       ``zidra/measure/balance.py`` and its tests (``tests/test_balance.py``)
+       are built; its run on the extraction waits for the layout:
+       brief:row:puf_balance.
    * - R10
      - the nominal netlist has no mismatch, so the outcome and delay after EN
        rises are set by solver residue
@@ -120,7 +124,11 @@ Findings of the design review
      - logic judges Q only while EN = 0, resolution time is a 200-sample
        specification row, and a 'tool:' row stands in for an arc the nominal
        netlist cannot give
-     - pending: brief:row:puf_resolution_time
+     - The resolution time is the project's row puf_resolution_time (every
+       one of 200 samples within 1 ns at tt, bench puf_mc), met on the
+       schematic and pending until the layout exists:
+       zidra:spec:puf_resolution_time. The logic check on Q while EN = 0 is
+       pending with the layout: zidra:logic:zi_puf_1/*.
    * - R11
      - the glitch window runs from 0.27 ns to 0.88 ns over edges and corners,
        so pulse-width rows set at tt fail at ss and ff
@@ -185,7 +193,8 @@ that the part must meet when it is built.
      - brief:review2:setdet_pulse_after_edge
    * - The load on Q unbalances the PUF pair, because the output inverter
        couples Miller charge back into P or N.
-     - not built yet
+     - schematic built with identical chains; the ones-fraction row is met
+       at both loads on the schematic, and the layout is not built yet
      - zi_puf_1 has identical three-inverter chains on P and N, with Q taken
        from the last inverter on the side of P. The ones-fraction row runs at
        no load and at the largest load.
@@ -306,8 +315,10 @@ by hand and with schematic-level sketches.
        the nominal netlist
      - The row puf_static_current is locked in ``signoff/zidra.limits.toml``
        with a bound of 1 uA and no corner list, so it holds at every corner.
-       The cell, its bench and the fault are pending:
-       zidra:spec:puf_static_current, brief:cell:zi_puf_1,
+       The bench ``zidra/char/puf_static.py`` meets it on the schematic at all
+       nine corners, and a pytest test reads over 50 uA with P and N shorted
+       (``tests/test_puf_benches.py``). The row on the extracted netlist and
+       the fault wait for the layout: zidra:spec:puf_static_current,
        brief:fault:puf_equaliser_short.
    * - T4
      - the balance check on the routed block has no netlist to read, since

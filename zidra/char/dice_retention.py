@@ -1,9 +1,8 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from zidra.char import netlist, spice
+from zidra.char import netlist, signoff_bench, spice
 
 CELL = "zi_dicetspc_1"
 PORTS = ("D", "CLK", "Q", "VDD", "VSS")
@@ -192,14 +191,8 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=f"retention of {CELL} with CLK parked high, as a signoff bench")
     parser.parse_args(argv)
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cell = netlist.read(Path(os.environ["SIGNOFF_NETLIST"]), CELL)
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"dice_retention: {error.args[0]} is not set; run it as a signoff bench", file=sys.stderr)
-        return 1
-    except (OSError, ValueError, netlist.NetlistError) as error:
+        header, cell, vdd, folder, _ = signoff_bench.inputs(CELL)
+    except signoff_bench.BenchError as error:
         print(f"dice_retention: {error}", file=sys.stderr)
         return 1
     try:

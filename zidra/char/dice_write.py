@@ -1,9 +1,8 @@
 import argparse
-import os
 import sys
 from pathlib import Path
 
-from zidra.char import netlist, spice
+from zidra.char import netlist, signoff_bench, spice
 
 CELL = "zi_dicetspc_1"
 EDGE = 2e-9
@@ -100,14 +99,8 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(description=f"static write margin of {CELL}, as a signoff bench")
     parser.parse_args(argv)
     try:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cell = netlist.read(Path(os.environ["SIGNOFF_NETLIST"]), CELL)
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"dice_write: {error.args[0]} is not set; run it as a signoff bench", file=sys.stderr)
-        return 1
-    except (OSError, ValueError, netlist.NetlistError) as error:
+        header, cell, vdd, folder, _ = signoff_bench.inputs(CELL)
+    except signoff_bench.BenchError as error:
         print(f"dice_write: {error}", file=sys.stderr)
         return 1
     try:
