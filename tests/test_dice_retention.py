@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from stubs import put_stub_on_path
+from tests.stubs import signoff_bench_env
 from zidra.char import dice_retention, netlist, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -166,12 +167,7 @@ def test_probe_cell_refuses_a_netlist_with_other_ports():
 # as a bench
 
 def bench_env(monkeypatch, tmp_path, corner="ff_3v6_125", netlist_path=CDL):
-    header = tmp_path/"header.spice"
-    header.write_text(spice.header(spice.corners()[corner], []))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(spice.corners()[corner].vdd))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path/"run"))
+    signoff_bench_env(monkeypatch, tmp_path, corner, netlist_path)
 
 
 def printed(text: str) -> dict[str, float]:

@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from tests.stubs import signoff_bench_env
 from zidra.char import dice_write, netlist, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -86,12 +87,7 @@ def test_cells_refuse_a_netlist_with_other_ports():
 # as a bench
 
 def bench_env(monkeypatch, tmp_path, corner="tt", netlist_path=CDL):
-    header = tmp_path/"header.spice"
-    header.write_text(spice.header(spice.corners()[corner], []))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(spice.corners()[corner].vdd))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path/"run"))
+    signoff_bench_env(monkeypatch, tmp_path, corner, netlist_path)
 
 
 def test_bench_prints_the_margin_at_tt(monkeypatch, tmp_path, capsys):

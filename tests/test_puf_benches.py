@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from stubs import put_stub_on_path
+from tests.stubs import signoff_bench_env
 from zidra.char import netlist, puf_mc, puf_static, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -133,13 +134,7 @@ def test_static_decks_load_the_side_that_must_not_fall():
 # as benches
 
 def bench_env(monkeypatch, tmp_path, corner="tt", netlist_path=CDL, cload="1e-18"):
-    header = tmp_path/"header.spice"
-    header.write_text(spice.header(spice.corners()[corner], []))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist_path))
-    monkeypatch.setenv("SIGNOFF_VDD", str(spice.corners()[corner].vdd))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path/"run"))
-    monkeypatch.setenv("SIGNOFF_CLOAD", cload)
+    signoff_bench_env(monkeypatch, tmp_path, corner, netlist_path, cload=cload)
 
 
 def printed(text: str) -> dict[str, float]:
