@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from tests.stubs import signoff_bench_env
-from zidra.char import dice_write, netlist, spice
+from zidra.char import dice_write, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
 CDL = ROOT/"cells"/"zi_dicetspc_1.cdl"
