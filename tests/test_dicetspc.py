@@ -34,7 +34,7 @@ def test_route_joins_each_net_on_its_own_track():
         "a": [(1000, 820, 1160, 1545), (5000, 820, 1160 + 4000, 1545)],
         "b": [(3000, 2980, 3160, 3615), (7000, 2980, 7160, 3615)],
     })
-    dice.route(layout, top, nets, 9000)
+    dice.route(layout, top, nets)
 
     assert nets[0].track != nets[1].track
     metal3 = region(layout, top, dice.METAL3)
@@ -48,7 +48,7 @@ def test_route_keeps_wiring_half_a_space_inside_the_row():
         "a": [(1000, 820, 1160, 1095), (5000, 820, 5160, 1095)],
         "b": [(3000, 3340, 3160, 3615), (7000, 3340, 7160, 3615)],
     })
-    dice.route(layout, top, nets, 9000)
+    dice.route(layout, top, nets)
 
     edge = round(dice.METAL_SPACE/2/DBU)
     for layer in (dice.METAL2, dice.METAL3):
@@ -58,7 +58,7 @@ def test_route_keeps_wiring_half_a_space_inside_the_row():
 
 def test_route_lengthens_short_drops_for_metal2_area():
     layout, top, nets = synthetic({"a": [(1000, 820, 1160, 1545), (5000, 820, 5160, 1545)]})
-    dice.route(layout, top, nets, 9000)
+    dice.route(layout, top, nets)
 
     for polygon in region(layout, top, dice.METAL2).each():
         assert polygon.area()*DBU**2 >= dice.METAL_AREA - 1e-9
@@ -71,7 +71,7 @@ def test_route_fails_plainly_when_two_nets_cross_over_each_other():
         "b": [(1000, 3340, 1160, 3615), (5000, 820, 5160, 1095)],
     })
     with pytest.raises(dice.RouteError, match="cannot all be given a Metal3 track"):
-        dice.route(layout, top, nets, 9000)
+        dice.route(layout, top, nets)
 
 
 def test_route_stops_after_its_trial_budget():
@@ -80,7 +80,7 @@ def test_route_stops_after_its_trial_budget():
         "b": [(3000, 2980, 3160, 3615), (7000, 2980, 7160, 3615)],
     })
     with pytest.raises(dice.RouteError, match="in 1 trials"):
-        dice.route(layout, top, nets, 9000, budget=1)
+        dice.route(layout, top, nets, budget=1)
 
 
 # gate pads

@@ -34,10 +34,11 @@ METAL1, METAL1_PIN, METAL1_TEXT = (8, 0), (8, 2), (8, 25)
 VIA1, METAL2, VIA2, METAL3, METAL3_TEXT = (19, 0), (10, 0), (29, 0), (30, 0), (30, 25)
 BOUNDARY = (189, 4)
 
-# via and metal rules (um): V1.a, V1.c, V1.c1, M2.c, M2.c1, M2.a, M2.b, M2.d, V1.b
+# via and metal rules (um): V1.a, V1.c, V1.c1, M2.c1, M2.a, M2.b, M2.d, V1.b; a 0.20 um wire
+# encloses a via's sides by M2.c's 0.005 um
 VIA = 0.19
 M1_SIDE, M1_END = 0.01, 0.05
-METAL_SIDE, METAL_END = 0.005, 0.05
+METAL_END = 0.05
 METAL_WIDTH = 0.20
 METAL_SPACE = 0.21
 METAL_AREA = 0.144
@@ -62,7 +63,6 @@ class Point:
     net: str
     box: db.Box
     x: int = 0
-    y: int = 0
 
 
 @dataclass(eq=False)
@@ -124,7 +124,7 @@ def layout(factory) -> db.Layout:
     x = place_fill(factory, result, top, x)
     height = round(template.ROW_HEIGHT/dbu)
     top.shapes(result.layer(*BOUNDARY)).insert(db.Box(0, 0, x, height))
-    route(result, top, [net for net in nets.values() if len(net.points) > 1], x)
+    route(result, top, [net for net in nets.values() if len(net.points) > 1])
 
     # pins and labels
     pins["VSS"] = db.Region(db.Box(0, 0, x, round(template.VSS_RAIL_WIDTH/dbu)))
@@ -187,7 +187,7 @@ def spread(nets: list[Net], pitch: int, most: int, pad_height: int, grid: int) -
             right.x += shift
 
 
-def route(result: db.Layout, top: db.Cell, nets: list[Net], width: int, budget: int = 200000) -> None:
+def route(result: db.Layout, top: db.Cell, nets: list[Net], budget: int = 200000) -> None:
     """Each net gets one Metal3 track and each of its points a Via1 and a Metal2 drop to it.
 
     Tracks are searched depth first, nets with the longest span first, and the
