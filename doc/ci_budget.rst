@@ -138,3 +138,10 @@ the make targets one after another on cores 2 and 3 at the same time.
 The flip-flop's constraint searches take most of ``make lib``, and the four
 planted faults most of the signoff run.
 
+Run ci-2c-7 ran ``.ci/run`` whole on a fresh clone of commit 3dff962, which
+adds the schematic of zi_puf_1 with its static-current bench at nine
+corners and its Monte Carlo bench (200 samples at each of two loads, 400
+runs read by two rows). It took 913 s and ended SIGNOFF OPEN. The spec
+check took 296 s of the signoff run, most of it the 400 Monte Carlo runs on
+two cores, and the whole run stays inside the 45-minute goal.
+

@@ -3,9 +3,9 @@ import sys
 from pathlib import Path
 
 from zidra.char import netlist, signoff_bench, spice
+from zidra.char.puf_mc import probe_cell
 
 CELL = "zi_puf_1"
-PORTS = ("EN", "Q", "VDD", "VSS")
 
 EDGE = 2e-9
 RAMP = 100e-12
@@ -22,12 +22,6 @@ STATES = {"q1": "N", "q0": "P"}
 
 class StaticError(Exception):
     pass
-
-
-def probe_cell(cell: netlist.Subckt) -> netlist.Subckt:
-    if cell.ports != PORTS:
-        raise netlist.NetlistError(f"{cell.name} has ports {' '.join(cell.ports)}, not {' '.join(PORTS)}")
-    return netlist.expose(cell, ["P", "N"], f"{cell.name}_probe")
 
 
 def resolve_deck(header: str, probe: netlist.Subckt, vdd: float, state: str) -> str:
