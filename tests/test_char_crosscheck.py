@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from tests.oxide import gate_estimate, gated_devices
 from zidra.char import characterise, liberty, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,10 +16,6 @@ MEASURE = re.compile(r"^([a-z]\w*)\s+=\s+(\S+)", re.MULTILINE)
 TT_VDD = 3.3
 SS_VDD = 3.0
 
-# toxo and lov from sg13g2_moshv_parm.lib, lov as extracted (pre_layout=0)
-OXIDE = {"sg13_hv_nmos": 7.4256e-9, "sg13_hv_pmos": 6.945e-9}
-OVERLAP = {"sg13_hv_nmos": 6.3866e-8 - 1e-8, "sg13_hv_pmos": 3.471e-8 - 2.4e-8}
-PERMITTIVITY = 3.9*8.8541878e-12
 
 
 def simulate(deck: str, folder: Path) -> dict[str, float]:
@@ -103,17 +100,10 @@ def test_pin_capacitance_exceeds_rail_ac_by_miller_charge(typical, input_sweep):
 
 def test_pin_capacitance_within_oxide_estimate(typical):
     text = NETLIST.read_text()
-    devices = re.findall(r"^X\S+ \S+ A \S+ \S+ (sg13_hv_[np]mos) .*?\bw=([\d.]+)u l=([\d.]+)u", text, re.MULTILINE)
-    assert sorted(model for model, _, _ in devices) == ["sg13_hv_nmos", "sg13_hv_pmos"]
+    assert sorted(model for model, _, _ in gated_devices(text, "A")) == ["sg13_hv_nmos", "sg13_hv_pmos"]
 
     # full oxide over the whole swing, drain overlap and wiring to Y counted twice for the miller swing
-    estimate = 0.0
-    for model, width, length in devices:
-        width, length = float(width)*1e-6, float(length)*1e-6
-        estimate += PERMITTIVITY/OXIDE[model]*width*(length + 3*OVERLAP[model])
-    for first, second, value in re.findall(r"^C\S+ (\S+) (\S+) (\S+)$", text, re.MULTILINE):
-        if "A" in (first, second):
-            estimate += float(value)*(2 if "Y" in (first, second) else 1)
+    estimate = gate_estimate(text, "A", overlaps=3, doubled="Y")
 
     # below threshold a gate holds only depletion charge, so the measured value lies under the estimate
     for value in typical.capacitance["A"]:

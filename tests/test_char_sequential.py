@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from tests.stubs import put_stub_on_path
+from tests.oxide import gate_estimate, gated_devices
 from zidra.char import characterise, liberty, sequential, spice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,10 +16,6 @@ NETLIST = EXTRACTED/"zi_dicetspc_1.spice"
 CORNER = spice.Corner("tt", "tt", 3.3, 25.0)
 SLEWS = [2e-11, 3e-10]
 
-# toxo and lov from sg13g2_moshv_parm.lib, lov as extracted (pre_layout=0)
-OXIDE = {"sg13_hv_nmos": 7.4256e-9, "sg13_hv_pmos": 6.945e-9}
-OVERLAP = {"sg13_hv_nmos": 6.3866e-8 - 1e-8, "sg13_hv_pmos": 3.471e-8 - 2.4e-8}
-PERMITTIVITY = 3.9*8.8541878e-12
 
 
 class Outcomes:
@@ -276,17 +273,10 @@ def test_setup_matches_a_deck_that_sweeps_the_data_edge(extracted, tmp_path):
 
 def test_clock_capacitance_within_gate_oxide_estimate(extracted, tmp_path):
     text = NETLIST.read_text()
-    devices = re.findall(r"^X\S+ \S+ CLK \S+ \S+ (sg13_hv_[np]mos) .*?\bw=([\d.]+)u l=([\d.]+)u", text, re.MULTILINE)
-    assert len(devices) == 17, "the CLK-gated fingers of the extracted netlist have changed"
+    assert len(gated_devices(text, "CLK")) == 17, "the CLK-gated fingers of the extracted netlist have changed"
 
     # full oxide over the whole swing and both overlaps of every CLK-gated finger, and the wiring of CLK
-    estimate = 0.0
-    for model, width, length in devices:
-        width, length = float(width)*1e-6, float(length)*1e-6
-        estimate += PERMITTIVITY/OXIDE[model]*width*(length + 2*OVERLAP[model])
-    for first, second, value in re.findall(r"^C\S+ (\S+) (\S+) (\S+)$", text, re.MULTILINE):
-        if "CLK" in (first, second):
-            estimate += float(value)
+    estimate = gate_estimate(text, "CLK", overlaps=2)
 
     grid = liberty.Grid(slews=[8e-11, 3e-10], loads=[2e-15, 3e-14])
     values = spice.run_all(sequential.jobs_for(extracted, CORNER, grid), tmp_path)
