@@ -15,7 +15,7 @@ routed check judges the filled layout.
 
    The routed block before fill, written by ``python -m zidra.views.picture
    build/block/6_final.gds doc/block.png --width 1400 --height 780`` from
-   run block-r1.
+   run block-r2.
 
 
 Ports
@@ -32,8 +32,10 @@ Ports
    * - KEY_CLK
      - input
      - 1
-     - clock of the key register; a rising edge loads KEY_D. It is held low
-       except during a load, so that the bits stay in their hardened phase
+     - clock of the key register. A rising edge loads KEY_D, and a falling
+       edge of any slew up to the Liberty's max_transition keeps the key. It
+       is held low except during a load, so that the bits stay in their
+       hardened phase
    * - KEY_D[15:0]
      - input
      - 16
@@ -119,11 +121,12 @@ origin must be a multiple of the row height.
 Results
 =======
 
-The figures below come from run block-r1, ``make block`` on eight cores on
-the tree committed with this document. The flow gives the same DEF on two
-cores.
+The figures below come from run block-r2, ``make block`` on eight cores on
+the tree committed with this document. In run block-r1 the flow gave the
+same DEF on two cores as on eight. That comparison was not repeated for run
+block-r2.
 
-.. list-table:: Floorplan and routing, run block-r1
+.. list-table:: Floorplan and routing, run block-r2
    :header-rows: 1
 
    * - Figure
@@ -135,19 +138,19 @@ cores.
    * - rows
      - 12 rows of 227 ZiSite sites, alternately N and FS
    * - utilisation
-     - 57.2 % for the logic cells (3455 um2), 60.7 % with the taps
+     - 59.0 % for the logic cells (3561 um2), 62.5 % with the taps
    * - taps
      - 4 in every row, at both ends, 36.00 um apart
    * - detailed routing
-     - 0 violations after three passes (5, 1, 0)
+     - 0 violations after four passes (24, 1, 2, 0)
    * - wire length
-     - 1455 um (Metal2 611, Metal3 732, Metal4 112)
+     - 1530 um (Metal2 538, Metal3 797, Metal4 136, Metal5 58)
    * - vias
-     - 225 (Via1 97, Via2 108, Via3 20)
+     - 232 (Via1 97, Via2 99, Via3 32, Via4 4)
    * - pin access
      - every pin reached, no antenna violation
 
-.. list-table:: Cells, run block-r1
+.. list-table:: Cells, run block-r2
    :header-rows: 1
 
    * - Cell
@@ -163,14 +166,17 @@ cores.
    * - zi_tap
      - 48
    * - zi_fill_2
-     - 525
+     - 493
    * - zi_fill_1
-     - 20
+     - 36
 
 Routes cross the PUF shields on Metal4, and the key cells' pins are reached
-on Metal2. KEY_CLK carries about 0.9 pF of CLK pins at ss (about 54 fF a
-bit) and is driven from the port, since there is no buffer. Timing is not
-judged on this block.
+on Metal2. KEY_CLK carries the 16 CLK pins of the key register, 0.69 pF at
+ss (42.9 fF a bit in ``lib/zidra_ss_3p00V_125C.lib``), and is driven from
+the port, since there is still no buffer cell. Each key bit keeps its stored
+value at any fall slew of KEY_CLK up to the CLK max_transition of the
+Liberty (3.5 ns). The cell's figures are in ``doc/dicetspc.rst``, Slow
+clock edges. Timing is not judged on this block.
 
 
 Checks
@@ -185,7 +191,7 @@ Checks
 
    * - Check
      - What it does
-     - Result, run block-r1
+     - Result, run block-r2
    * - ``block/fill.py``
      - runs the kit's filler macros (Activ and GatPoly, Metal1 to Metal5,
        TopMetal) unchanged on 6_final.gds and writes 6_final_filled.gds.
@@ -204,18 +210,19 @@ Checks
        violation, a rule missing from the run or a report that is missing
        or garbled; a missed rule that stands on ``signoff/pending`` as
        block:density:RULE leaves the check open
-     - open, six rules missed (below)
+     - open, five rules missed (below)
    * - ``block/extract.sh`` and ``zidra/measure/balance.py``
      - Magic flattens the filled block and extracts it with coupling
        capacitance; the balance check requires P and N of each of the 16
        zi_puf_1 within 10 aF
-     - pass, -2.70 aF to +0.93 aF
+     - pass, -8.42 aF to +3.64 aF. The bit nearest to the limit is puf_10
+       (zi_puf_1_12 in the extraction), at -8.42 aF
 
 Signoff's routed check reads 6_final.odb and 6_final_filled.gds, and finds
-every row cell as now drawn, no DRC violation, and all 708 devices matched
-in LVS.
+every row cell as now drawn, no DRC violation, and all 772 devices matched
+in LVS (run block-r2).
 
-.. list-table:: Density of the filled block, run block-r1
+.. list-table:: Density of the filled block, run block-r2
    :header-rows: 1
 
    * - Rule
@@ -224,41 +231,39 @@ in LVS.
      - Limit (%)
    * - AFil.g
      - Activ
-     - 15.466
+     - 16.770
      - at least 35
-   * - GFil.g
-     - GatPoly
-     - 14.191
-     - at least 15
    * - M1.j
      - Metal1
-     - 29.937
+     - 30.246
      - at least 35
    * - M2.j
      - Metal2
-     - 23.019
+     - 22.528
      - at least 35
    * - M3.j
      - Metal3
-     - 17.474
+     - 18.941
      - at least 35
    * - M4.j
      - Metal4
-     - 25.838
+     - 24.333
      - at least 35
 
 These are the kit's global density rules, applied to the block's own area.
-The kit's Activ and GatPoly fill finds little room between the rows, and
-its metal fill covers under half of even open area. Every other density
-rule passes, among them M5.j (40.41 %), TM1.c and TM2.c (36.51 %) and all
-window rules. The six misses stand on ``signoff/pending``.
+The kit's Activ fill finds little room between the rows, and its metal fill
+covers under half of even open area. Every other density rule passes, among
+them GFil.g (15.24 %, at least 15 % asked), M5.j (39.34 %), TM1.c and TM2.c
+(36.51 %) and all window rules. The five misses stand on
+``signoff/pending``.
 
-The flattened extraction gives each bit in the block 13 aF to 19 aF more
-on P and on N than the lone cell, mostly from the cells in the rows above
-and below, because Magic couples facing edges up to 8 um apart. Cells in
-the same row change nothing. An extraction that let ext2spice flatten a
-hierarchical extraction put up to 42 aF more on P and N, unequally, so the
-block is flattened in Magic first.
+The flattened extraction of run block-r2 gives each bit in the block 13 aF
+to 25 aF more on P and on N than the lone cell (``doc/puf.rst``, Balance).
+In run block-r1 the extra capacitance came mostly from the cells in the rows
+above and below, because Magic couples facing edges up to 8 um apart, and
+cells in the same row changed nothing. An extraction that let ext2spice
+flatten a hierarchical extraction put up to 42 aF more on P and N,
+unequally (run block-r1), so the block is flattened in Magic first.
 
 
 Run times

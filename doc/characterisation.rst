@@ -196,8 +196,8 @@ requires the cell to work at the table value plus the larger of 5 %, 2 ps
 and 3 % of C-Q, and to be disturbed at the table value less the larger of
 30 %, 10 % of C-Q, 5 % of the ramp and 2 ps, where disturbed means a wrong
 value, a larger glitch, or more than 1 % of push-out. With the criterion
-above, every constraint of the three corners passed in the working tree on
-commit 1d43260. The points it tested at tt were:
+above, every constraint of the three corners passed in run dice-buffer-r1.
+The points it tested at tt were:
 
 .. list-table:: Constraints tested by signoff at tt (ps)
    :header-rows: 1
@@ -209,34 +209,34 @@ commit 1d43260. The points it tested at tt were:
      - Disturbed at
    * - setup, D falling
      - CLK 20, D 300
-     - 251.7
-     - 267.6
-     - 176.2
+     - 60.5
+     - 84.7
+     - -20.4
    * - setup, D rising
      - CLK 300, D 20
-     - -35.9
-     - -19.9
-     - -89.2
+     - -270.1
+     - -245.8
+     - -351.1
    * - hold, D rising
-     - CLK 300, D 20
-     - 290.8
-     - 306.8
-     - 203.6
-   * - hold, D falling
      - CLK 20, D 300
-     - -141.1
-     - -125.1
-     - -194.4
+     - 539.9
+     - 566.9
+     - 378.0
+   * - hold, D falling
+     - CLK 300, D 20
+     - 93.4
+     - 117.7
+     - 12.5
    * - CLK high pulse
      - CLK 20
-     - 497.6
-     - 522.5
-     - 348.3
+     - 774.6
+     - 813.3
+     - 542.2
    * - CLK low pulse
      - CLK 20
-     - 469.9
-     - 493.4
-     - 328.9
+     - 470.4
+     - 494.6
+     - 329.3
 
 Three choices differ from the combinational cells.
 
@@ -260,13 +260,14 @@ The flip-flop's figures are measured a second time in
 ``tests/test_char_sequential.py``. A hand-written deck
 (``tests/cases/sequential/setup_fall_tt.sp``) sweeps the data edge in 5 ps
 steps for D falling at tt (D 300 ps, CLK 20 ps, 2 fF) and finds the 10 %
-push-out at 246.6 ps. The characteriser's full search gives 247.9 ps there
-and the committed table, started from a neighbour, 251.7 ps. The test holds
-them within 12 ps, and a rising D at the same point needs -35 ps, so a
-swapped edge or a factor of two fails. The CLK pin capacitance (55.2 fF
-rise, 52.5 fF fall at tt) is compared with the oxide capacitance of the 17
-CLK-gated fingers plus overlap and wiring, 67.4 fF, at ratios of 0.82 and
-0.78 against a bound of 0.6 to 1.0.
+push-out at 54.6 ps. The characteriser's full search gives 53.8 ps there
+and the committed table, started from a neighbour, 60.5 ps. The test holds
+them within 12 ps, and a rising D at the same point needs -261 ps, so a
+swapped edge or a factor of two fails. The CLK pin capacitance (46.0 fF
+rise, 43.8 fF fall at tt) is compared with the oxide capacitance of the 14
+CLK-gated fingers (the first inverter of the clock buffer and the
+equaliser) plus overlap and wiring, 56.6 fF, at ratios of 0.81 and 0.77
+against a bound of 0.6 to 1.0.
 
 At tt, Q rises into 200 fF with a slew of 3.8 ns (6.1 ns at ss), beyond
 its max_transition of 3.5 ns, although its max_capacitance is the grid's

@@ -38,7 +38,7 @@ Findings of the design review
        on KEY_CLK and runs no synthesis, and ``tests/test_block_netlist.py``
        checks the key bits, the shared PUF enable and that the block uses
        every library cell. Signoff's routed check finds every row cell in
-       the block (run block-r1, ``doc/block.rst``). zi_dffms_1 and zi_celem_2
+       the block (run block-r2, ``doc/block.rst``). zi_dffms_1 and zi_celem_2
        join with their cells: brief:cell:zi_dffms_1, brief:cell:zi_celem_2.
    * - R2
      - pSD over the NMOS half, so no device extracts and pSD.i1 and pSD.j1
@@ -57,14 +57,18 @@ Findings of the design review
      - high
      - renumbered (B is M10 and M11, A is M12 and M13), M11 and M17 at
        minimum, M13 and M15 larger, M7 and M18 stronger than M11 and M17
-     - pending: brief:cell:zi_dicetspc_1, zidra:spec:dice_write_margin
+     - ``cells/zi_dicetspc_1.cdl`` numbers the devices so, and the locked
+       row dice_write_margin is met on the extracted netlist (0.3646 V at
+       ss, run dice-buffer-r1).
    * - R4
      - writing 0 at ss with M7 = M18 = 2 × 0.76 um leaves nb at 0.53 V and
        nd at 0.96 V, below the 1.19 V switching point
      - medium
      - static write levels with a stated margin as specification rows at
        mos_fs and mos_sf
-     - pending: brief:cell:zi_dicetspc_1, zidra:spec:dice_write_margin
+     - The bench dice_write judges dice_write_margin at tt, ss, ff and the
+       four 3.0 V skewed corners, met with 0.3646 V to 0.5674 V (run
+       dice-buffer-r1).
    * - R5
      - with CLK high, a strike of 20 to 30 fC on y writes the latch through
        M7 and M18, and x is exposed in the same way
@@ -74,10 +78,11 @@ Findings of the design review
        register clock held low except during a load
      - ``zidra/char/seu.py`` strikes x and y with CLK high and na to ne in
        both phases (run dice-seu-r1, ``doc/dicetspc.rst``, Hardening study):
-       y with 1 stored upsets at 35 fC to 43 fC with CLK high. The block
-       holds KEY_CLK low except during a load (``doc/block.rst``). The
-       limits of the CLK-high cases and the datasheet are pending:
-       brief:row:dice_qcrit, brief:view:datasheets.
+       y with 1 stored upsets at 35 fC to 47 fC with CLK high (run
+       dice-seu-r2). The block holds KEY_CLK low except during a load
+       (``doc/block.rst``). The locked row dice_qcrit_clk_high (at least
+       55 fC) and the datasheet are pending:
+       zidra:spec:dice_qcrit_clk_high, brief:view:datasheets.
    * - R6
      - M18 fixes the B/D distance at 0.45 um on every layout, and a lookup
        of latch node D finds pin D
@@ -105,7 +110,7 @@ Findings of the design review
      - Pins are snapped to the 0.48 um grid by ``zidra/views/gds.py`` and
        checked by the pytest template tests (pins on the grid).
        ``block/tracks.tcl`` sets the template's grid on Metal1 to Metal5,
-       and the block routes with every pin reached (run block-r1).
+       and the block routes with every pin reached (run block-r2).
    * - R8
      - the estimated CI time was about 160 min against a limit of 60 min
      - high
@@ -143,7 +148,7 @@ Findings of the design review
        judged, and the Liberty holds only the EN-falling arc
        (``doc/puf.rst``, Views). Logic against the Verilog model stands on
        a 'tool:' row, because the model gives Q one known level:
-       zidra:logic:zi_puf_1/*/verilog/Q.
+       ``zidra:logic:zi_puf_1/*/verilog/Q``.
    * - R11
      - the glitch window runs from 0.27 ns to 0.88 ns over edges and corners,
        so pulse-width rows set at tt fail at ss and ff
@@ -185,7 +190,7 @@ that the part must meet when it is built.
        20 mV, roughly one sigma of offset. Neither the balance check on the
        lone cell nor the Monte Carlo row can see it.
      - built; routes cross the shields on Metal4, and the 16 bits of the
-       filled block lie within -2.70 aF to +0.93 aF (run block-r1)
+       filled block lie within -8.42 aF to +3.64 aF (run block-r2)
      - zi_puf_1 carries a symmetric grounded Metal2 shield over P, N and the
        first inverters, and its LEF blocks Metal2 and Metal3 over the
        shield's rectangle while the pins stay outside it
@@ -265,10 +270,10 @@ M18's junctions out of the B/D figure.
        ``doc/reports/dice_strike.jsonl``. In the layout
        (``zidra/cells/zi_dicetspc_1.py``) M18a sits with nb's devices and
        M18b with nd's, and the row dice_spacing_bd measures nb to nd with
-       every junction counted (7.68 um against at least 7.5 um in the
-       signoff run). dice_qcrit_hold_shared is met by the bench dice_qcrit
-       (183.6 fC at tt, run dice-bench-r1) and by the own runner (run
-       dice-seu-r1).
+       every junction counted (10.08 um against at least 10.0 um, run
+       dice-buffer-r1). dice_qcrit_hold_shared is met by the bench
+       dice_qcrit (187.5 fC at tt, run dice-buffer-r1) and by the own
+       runner (run dice-seu-r2).
 
 
 Review of the changed plan
@@ -352,7 +357,7 @@ by hand and with schematic-level sketches.
        filled block in Magic (``block/extract.tcl``), extracts it with
        coupling capacitance and runs the balance check with --count 16;
        ``tests/test_block_extract.py`` removes a label and sees the check
-       fail. All 16 bits pass (run block-r1, ``doc/block.rst``).
+       fail. All 16 bits pass (run block-r2, ``doc/block.rst``).
 
 
 Review of the template change
@@ -375,7 +380,7 @@ Review of the template change
      - strikes of one sample share a transient where the state allows, and
        the CI budget is measured on the finger-split netlist with each new
        cell
-     - The extracted netlist of zi_dicetspc_1 lists 42 fingers. The budget
+     - The extracted netlist of zi_dicetspc_1 lists 46 fingers. The budget
        in ``doc/ci_budget.rst`` is measured again with the cell (run
        ci-2c-4). The benches dice_mc and dice_qcrit put the strikes of a
        sample in one transient and take 424 s and 73 s on two cores (run
@@ -388,9 +393,9 @@ Review of the template change
        check runs the kit's density rules on the filled GDS
      - ``block/fill.py`` runs the kit's filler macros and
        ``zidra/measure/density.py`` the kit's density rules on the filled
-       block, with its tests in ``tests/test_density.py``. Six global rules
-       stay missed on the 118.56 um by 64.68 um block (run block-r1,
-       ``doc/block.rst``): block:density:AFil.g, GFil.g, M1.j, M2.j, M3.j
+       block, with its tests in ``tests/test_density.py``. Five global rules
+       stay missed on the 118.56 um by 64.68 um block (run block-r2,
+       ``doc/block.rst``): block:density:AFil.g, M1.j, M2.j, M3.j
        and M4.j.
    * - U3
      - one followpins width for unequal rails; at 1.22 um the VSS stripe
@@ -402,7 +407,7 @@ Review of the template change
        and zi_tie and measure 0.22 um to the pin bars, and 0.215 um for a
        stripe 0.01 um wider (``tests/test_template.py``). ``block/pdn.tcl``
        draws 1.20 um followpins, and the routed block passes the kit's DRC
-       in signoff's routed check (run block-r1).
+       in signoff's routed check (run block-r2).
    * - U4
      - boundary-row taps 17.28 um apart leave no room for the key cell,
        which needs about 27 um
@@ -410,11 +415,11 @@ Review of the template change
      - widest cell 34.56 um, and boundary-row taps at the inner pitch
      - ``template.WIDEST_CELL``, which the LEF writer enforces, with pytest
        cases at 34.56 um and one site wider (``tests/test_lef.py``).
-       zi_dicetspc_1 is 33.12 um wide, and a pytest test holds it within the
+       zi_dicetspc_1 is 34.56 um wide, and a pytest test holds it within the
        limit (``tests/test_dicetspc.py``). ``block/tapcell.tcl`` places
        taps 36.00 um apart in every row, boundary rows included, and
        ``zidra/measure/taps.py`` checks the placed block with its tests in
-       ``tests/test_taps.py`` (run block-r1).
+       ``tests/test_taps.py`` (run block-r2).
    * - U5
      - the glitch sensor's 16 um² MOS capacitor at L = 0.45 um needs 27
        fingers and about nine times the overlap capacitance
@@ -423,3 +428,24 @@ Review of the template change
        long, drawn with klayout.db and noted in the datasheet
      - ``doc/template.rst`` (Devices). The cell is pending:
        brief:cell:zi_setdet_1, brief:row:setdet_window.
+
+
+Findings on the built cells
+===========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 29 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I34
+     - D moved while CLK is high, then a slow CLK fall wrote it into the
+       latch
+     - high
+     - a local clock buffer clocks the TSPC stages, the equaliser stays on
+       CLK
+     - bench dice_clk_fall, 3.5 ns at all nine corners (run dice-buffer-r1)

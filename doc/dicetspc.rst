@@ -6,7 +6,9 @@ zi_dicetspc_1 is the library's upset-hardened key flip-flop. It is the
 TSPC-DICE flip-flop of the paper "TSPC-DICE: A Single Phase Clock High
 Performance SEU Hardened Flip-flop" (Section III), re-sized for the 3.3 V
 thick-oxide devices of the template, with its equaliser drawn as two series
-devices. It captures D on the rising edge of CLK. The sizing and strike
+devices and with a local clock buffer for its TSPC stages. It captures D on
+the rising edge of CLK and keeps it through a falling CLK edge of any slew
+up to the Liberty's max_transition. The sizing and strike
 figures below come from the schematic ``cells/zi_dicetspc_1.cdl`` without
 parasitics. The layout and its figures follow in `Layout`_.
 
@@ -38,7 +40,8 @@ from the text of Section III and from the DICE cell that Section II
 describes. The latch nodes are named na, nb, nc and nd, the stage nodes x
 and y, and the middle of the equaliser ne, so that latch node D is never
 confused with pin D. Stored 1 gives na, nb, nc, nd = 1, 0, 1, 0, and stored
-0 the opposite. The series nodes s1 to s5 have no role of their own.
+0 the opposite. The clock buffer drives clkb and clki. The series nodes s1
+to s5 have no role of their own.
 
 .. list-table::
    :header-rows: 1
@@ -48,20 +51,25 @@ confused with pin D. Stored 1 gives na, nb, nc, nd = 1, 0, 1, 0, and stored
      - Stage
      - Connection
      - Fixed by
+   * - M23 to M26
+     - clock buffer
+     - M23 (PMOS) and M24 (NMOS), gate CLK, drive clkb; M25 (PMOS) and M26
+       (NMOS), gate clkb, drive clki
+     - not in the paper (see `Clock buffer`_)
    * - M1 to M3
      - TSPC stage 1
-     - M1 (PMOS, gate D) and M2 (PMOS, gate CLK) in series from VDD to x;
+     - M1 (PMOS, gate D) and M2 (PMOS, gate clki) in series from VDD to x;
        M3 (NMOS, gate D) from x to VSS
      - "When clk='0', node X is precharged to the complement of the data"
    * - M4 to M6
      - TSPC stage 2
-     - M4 (PMOS, gate CLK) precharges y; M5 (NMOS, gate x) and M6 (NMOS,
-       gate CLK) in series pull y down
+     - M4 (PMOS, gate clki) precharges y; M5 (NMOS, gate x) and M6 (NMOS,
+       gate clki) in series pull y down
      - "node Y is precharged to '1'" and "if the data is '0' and clk='1',
        node X is '1' and node Y is pulled down to '0'"
    * - M7 to M9
      - TSPC stage 3
-     - M7 (PMOS, gate y) pulls nb up; M8 (NMOS, gate CLK) and M9 (NMOS,
+     - M7 (PMOS, gate y) pulls nb up; M8 (NMOS, gate clki) and M9 (NMOS,
        gate y) in series pull nb down
      - "M7 and M8 are OFF, leaving node B at a logic value determined by the
        DICE latch", "node Y remains at '1', which pulls down node B" and
@@ -108,6 +116,43 @@ the case (see `Shared strike`_). The paper's 22-device form is kept as the
 study netlist ``zidra/study/dice_paper.cdl`` (one M18 between nb and nd,
 with the width of each half), and it is no library cell.
 
+
+Clock buffer
+------------
+
+In the paper every clocked device takes CLK itself, which holds only for a
+fast falling edge. As CLK falls through VDD less the PMOS threshold, M2
+opens stage 1, while M6, M8 and the equaliser conduct until CLK has fallen
+below the NMOS threshold. During a slow fall the three stages are then
+transparent together. If D has changed while CLK was high, x follows it,
+M5 and M6 pull y down, M7 writes nb and the equaliser carries nd, and the
+latch takes the new D on the falling edge.
+
+M23 to M26 therefore buffer CLK into clki, which clocks M2, M4, M6 and M8.
+The edge of clki is set by M25 and M26 and changes little with the slew of
+CLK, so the stages overlap only for as long as they do with a fast CLK
+edge. The bench dice_clk_fall holds the cell to this at every corner (see
+`Slow clock edges`_).
+
+The equaliser halves stay on CLK. On a rising edge they turn on before
+clki rises and stage 3 writes nb, and on a falling edge they turn off after
+clki has fallen and stage 3 has let go of nb, so they never join nb and nd
+while the two differ. With CLK low, a strike that lifts clki or pulls clkb
+down lets stage 3 write nb alone, and the latch restores it as it restores
+any single node. On clki, the equaliser would write nd with it, which is
+the write itself. The critical charges of clkb and clki are in `Hardening
+study`_.
+
+M23 and M24 are at the minimum width, which keeps the CLK pin small, and
+M25 and M26 are one finger of the largest single width each. The buffer
+adds four devices and 2.40 um of width. Its delay adds to the clock-to-Q
+delay, which is 707 ps rising and 809 ps falling at tt with a 20 ps CLK
+slew and 2 fF on Q, against 436 ps and 533 ps for the same cell with CLK
+on every clocked device (committed Liberty of commit 1b1024c). With a
+3.5 ns CLK slew the delays are 740 ps rising and 796 ps falling, against
+1063 ps and 740 ps. The CLK pin capacitance is 44.9 fF at tt against
+53.9 fF, nearly all of it the equaliser.
+
 Sizing
 ======
 
@@ -125,7 +170,7 @@ device its total width and its number of fingers (ng).
    * - Devices
      - Width (um)
      - Fingers
-   * - M1 to M6, M10, M11, M12, M14, M16, M17
+   * - M1 to M6, M10, M11, M12, M14, M16, M17, M23, M24
      - 0.76
      - 1
    * - M7
@@ -146,8 +191,14 @@ device its total width and its number of fingers (ng).
    * - M21, M22 (C-element NMOS)
      - 1.32
      - 1
+   * - M25 (clock buffer PMOS)
+     - 1.135
+     - 1
+   * - M26 (clock buffer NMOS)
+     - 1.32
+     - 1
 
-The cell has 23 devices in 42 fingers, and all gates are 0.45 um long.
+The cell has 27 devices in 46 fingers, and all gates are 0.45 um long.
 
 
 Write margin
@@ -173,8 +224,10 @@ faults`_) must fail this row.
 
 The widths were chosen with a sweep of M7, the equaliser halves and M13/M15
 on the schematic, in run dice-sizing-r3 (``zidra/study/dice_sizing.py``,
-output in ``doc/reports/dice_sizing.jsonl``). The table gives the least
-margin over the seven corners, in V.
+output in ``doc/reports/dice_sizing.jsonl``), whose schematic had no clock
+buffer. With CLK held high, clki is high as well, so the static levels are
+the same with the buffer. The table gives the least margin over the seven
+corners, in V.
 
 .. list-table::
    :header-rows: 1
@@ -286,14 +339,16 @@ C-Q delay and the cost of the split
 The delay runs from CLK at 50 % to Q at 50 %, with 10 fF on Q and a
 full-swing CLK ramp of 133 ps (80 ps from 20 % to 80 %), starting from the
 opposite stored value. It was measured in run dice-sizing-r3 on both
-forms at the same widths. Every capture was free of glitches on Q (no
-move back toward the rail that Q leaves by more than 10 % of VDD).
+forms at the same widths, with CLK on every clocked device and no clock
+buffer in either, so the table gives the cost of the split alone. Every
+capture was free of glitches on Q (no move back toward the rail that Q
+leaves by more than 10 % of VDD).
 
 .. list-table:: C-Q delay, run dice-sizing-r3 (ps)
    :header-rows: 1
 
    * - Corner, edge of Q
-     - zi_dicetspc_1
+     - split equaliser
      - 22-device form
    * - tt, rising
      - 529
@@ -372,9 +427,8 @@ rests at about 0.88 V, set by leakage. A strike that drives it about a
 threshold below ground turns both halves on and drains nb and nd together.
 Single-node strikes pass through the equaliser in the same way, which is
 why they flip at all. These figures are nominal and cover 0 stored only.
-The critical-charge rows of the specification, on the extracted netlist at
-tt, ss and ff and with both stored values, are pending
-(zidra:spec:dice_qcrit_hold_single, zidra:spec:dice_qcrit_hold_shared).
+The critical-charge rows of the specification are judged on the extracted
+netlist at tt, ss and ff with both stored values (see `Hardening study`_).
 
 The injected charge was checked in the same run. With nb and ne struck at
 100 fC each, the integral of each source's current was 99.85 fC, and both
@@ -411,7 +465,7 @@ more than 10 % of VDD from its stored level 10 ns after the strike. The
 bench reports the last charge that held (the lower end) and judges each
 node against VDD/2 4 ns after the strike starts.
 
-.. list-table:: Critical charge in fC, own runner (run dice-seu-r1) and bench (signoff, run dice-bench-r1)
+.. list-table:: Critical charge in fC, own runner (run dice-seu-r2) and bench (signoff, run dice-buffer-r1)
    :header-rows: 1
 
    * - Figure
@@ -419,21 +473,21 @@ node against VDD/2 4 ns after the strike starts.
      - ss
      - ff
    * - least single node, CLK low, own (ne, 0 stored)
-     - 359.4
-     - 503.9
-     - 390.6
-   * - least single node, CLK low, bench
-     - 355.5
-     - 500.0
-     - 386.7
-   * - least shared strike per node, own
-     - 187.5 (ne with nd)
-     - 226.6 (nb with ne)
-     - 214.8 (ne with nd)
-   * - least shared strike per node, bench
-     - 183.6 (ne with nd)
-     - 222.7 (nb with ne)
-     - 210.9 (ne with nd)
+     - 382.8
+     - 535.2
+     - 410.2
+   * - least single node, CLK low, bench (ne, 0 stored)
+     - 382.8
+     - 535.2
+     - 410.2
+   * - least shared strike per node, own (nb with ne)
+     - 191.4
+     - 230.5
+     - 234.4
+   * - least shared strike per node, bench (nb with ne)
+     - 187.5
+     - 226.6
+     - 230.5
 
 Both methods meet dice_qcrit_hold_single (at least 200 fC) and
 dice_qcrit_hold_shared (at least 100 fC) at every corner, and the two
@@ -443,7 +497,7 @@ reports and signoff's report of the run, and fails unless every critical
 charge agrees within one bisection step plus 5 % and each yield within
 three binomial standard deviations.
 
-.. list-table:: Other critical charges in fC, own runner, run dice-seu-r1
+.. list-table:: Other critical charges in fC, own runner, run dice-seu-r2
    :header-rows: 1
 
    * - Case
@@ -451,42 +505,41 @@ three binomial standard deviations.
      - ss
      - ff
    * - nb, 0 stored, CLK low
-     - 695.3
-     - 914.1
-     - 710.9
+     - 734.4
+     - 957.0
+     - 734.4
    * - nd, 0 stored, CLK low
-     - 593.8
-     - 886.7
-     - 558.6
-   * - nb, 1 stored, CLK low
-     - above 1000
-     - above 1000
-     - 960.9
-   * - nd, 1 stored, CLK low
-     - 703.1
-     - 605.5
-     - 765.6
+     - 668.0
+     - 894.5
+     - 640.6
+   * - ne with nd, 0 stored, CLK low
+     - 210.9
+     - 269.5
+     - 238.3
    * - x, 1 stored, CLK high
-     - 136.7
+     - 140.6
      - 101.6
-     - 175.8
+     - 179.7
    * - y, 1 stored, CLK high
-     - 39.1
-     - 35.2
      - 43.0
+     - 35.2
+     - 46.9
 
-na and nc in every case, ne with 1 stored, all five latch nodes with CLK
-high, and x and y with 0 stored held at the ceiling of 1000 fC at all
-three corners. With CLK high the cell is not hardened: y with 1 stored
-upsets at 35 fC to 43 fC. The limits of the CLK-high cases come with the
-baseline of zi_dffms_1, and brief:row:dice_qcrit holds them. For y with
-CLK high and 1 stored, which no feedback holds, the node's capacitance
-(wiring, gate oxide and junctions) times VDD/2 gives 45.0 fC against the
-39.1 fC measured at tt, and ``tests/test_seu.py`` checks the estimate in
-one run (half of it holds, twice it upsets).
+na and nc in every case, nb, nd and ne with 1 stored, all five latch nodes
+with CLK high, and x and y with 0 stored held at the ceiling of 1000 fC at
+all three corners. So did clkb and clki of the clock buffer, struck with
+CLK low, both stored values and D at the other value, where a strike that
+reached stages 2 and 3 would write D. With CLK high the cell is not
+hardened: y with 1 stored upsets at 35 fC to 47 fC, below the 55 fC of the
+locked row dice_qcrit_clk_high, which stands on ``signoff/pending`` until
+the keeper on y is built. For y with CLK high and 1 stored, which no
+feedback holds, the node's capacitance (wiring, gate oxide and junctions)
+times VDD/2 gives 46.0 fC against the 43.0 fC measured at tt, and
+``tests/test_seu.py`` checks the estimate in one run (half of it holds,
+twice it upsets).
 
 The extracted netlist holds better than the schematic of the strike study
-above (nb alone 695 fC against 392 fC, ne alone 359 fC against 248 fC).
+above (nb alone 734 fC against 392 fC, ne alone 383 fC against 248 fC).
 With 0 stored, ne rests at 2.48 V in the extracted netlist at tt against
 0.88 V on the schematic, which is a likely cause; it was not studied
 further.
@@ -495,37 +548,37 @@ further.
    :header-rows: 1
 
    * - Figure
-     - Own runner, run dice-mc-r1
-     - Bench dice_mc, signoff, run dice-bench-r1
+     - Own runner, run dice-mc-r2
+     - Bench dice_mc, signoff, run dice-buffer-r1
    * - writes of 0 and 1 land
      - 200 of 200
      - 200 of 200
    * - recovers from every 100 fC strike on na to nd and ne, CLK low, both
        values
      - 200 of 200
-     - 200 of 200 (nb's least level during its strike 1.998 V to 2.034 V,
-       sigma 6.4 mV)
+     - 200 of 200 (nb's least level during its strike 2.015 V to 2.045 V,
+       sigma 5.8 mV)
 
 Each sample is one transient in both methods: writes, then the five
 strikes on the stored 1, then a write of 0 and the five strikes on the
 stored 0, spaced so that each is judged before the next. The own runner
-takes 147.6 ns a sample (19 s, 952 s for 200 samples on four processes),
-the bench 58 ns (4.5 s, 424 s on two cores). The recovery yield carries
-little margin information, since the least single-node critical charge is
-3.6 times the 100 fC test strike. dice_write_all and dice_recover_yield
-pass.
+takes 147.6 ns a sample (1495 s for 200 samples on three processes in run
+dice-mc-r2, with other runs sharing the machine), the bench 58 ns (424 s
+on two cores in run dice-bench-r1). The recovery yield carries little
+margin information, since the least single-node critical charge is 3.8
+times the 100 fC test strike. dice_write_all and dice_recover_yield pass.
 
 
 Layout
 ======
 
 PDKMaster cannot route the cross-coupled DICE nets in the middle band of a
-4.62 um row, so the cell is assembled from ten flexcell parts on the Zidra
-frame, placed side by side, and wired above them in Metal2 and Metal3
+4.62 um row, so the cell is assembled from eleven flexcell parts on the
+Zidra frame, placed side by side, and wired above them in Metal2 and Metal3
 (``zidra/cells/zi_dicetspc_1.py``, with the parts in
 ``zidra/cells/dice_parts.py``). Each part places its devices with shared
-diffusion and gate poly only. A one-site fill at each end keeps the wiring
-half a Metal2 space inside the cell sides.
+diffusion and gate poly only. The na part is mirrored, so that its gate
+pads face into the cell.
 
 .. list-table:: Parts, left to right
    :header-rows: 1
@@ -533,7 +586,7 @@ half a Metal2 space inside the cell sides.
    * - Part
      - Devices
      - Width (um)
-   * - na
+   * - na (mirrored)
      - M12, M13 (two fingers)
      - 2.40
    * - nb
@@ -545,6 +598,9 @@ half a Metal2 space inside the cell sides.
    * - eq_b
      - M18a (six fingers)
      - 5.76
+   * - buffer
+     - M23 to M26
+     - 2.40
    * - stage1
      - M1, M2, M3
      - 2.40
@@ -565,14 +621,16 @@ half a Metal2 space inside the cell sides.
      - 2.40
 
 na and nc sit at the two ends of the cell. nb's devices fill the left half
-and nd's the right half, with the TSPC stages and the C-element between
-them, and each equaliser half sits with its own latch node.
+and nd's the right half, with the clock buffer, the TSPC stages and the
+C-element between them, and each equaliser half sits with its own latch
+node.
 
 Every net with more than one Metal1 piece gets one horizontal Metal3 track
 (y = 0.21 um + k × 0.42 um, k from 1 to 9), and each piece a Via1 and a
 vertical Metal2 drop to that track. A depth-first search assigns the tracks,
 longest net first, and keeps every drop 0.21 um (M2.b) from the drops of
-other nets and every Via1 0.22 um (V1.b) from the others. It gives up with
+other nets, every Via1 0.22 um (V1.b) from the others, and every wire half
+a metal space inside the cell's sides, so that two cells can abut. It gives up with
 an error after 200 000 trials, so a change that leaves no routing stops
 ``make gds`` rather than drawing a short. A gate pad's Metal1 column, which
 flexcell draws over the full row, is cut back to the pad (0.43 um, for
@@ -581,8 +639,8 @@ every Metal2 and Metal3 shape as an obstruction. The pins D, CLK and Q are
 Metal1 bars like those of every other cell, and the nets na, nb, nc, nd and
 ne carry labels on Metal3.
 
-The cell is 33.12 um (69 sites) wide and 153.01 um² in area, within the
-34.56 um that fits between two taps. It has 42 fingers, 27 NMOS and 15
+The cell is 34.56 um (72 sites) wide and 159.67 um² in area, exactly the
+widest cell that fits between two taps. It has 46 fingers, 29 NMOS and 17
 PMOS.
 
 .. list-table:: Area
@@ -593,17 +651,17 @@ PMOS.
      - Area (um²)
      - zi_dicetspc_1 against it
    * - zi_dicetspc_1
-     - 33.12 by 4.62
-     - 153.01
+     - 34.56 by 4.62
+     - 159.67
      -
    * - sg13g2_dfrbp_1 (kit, 1.2 V, with reset)
      - 13.92 by 3.78
      - 52.62
-     - 2.9 times
+     - 3.0 times
    * - dff_x1 (c4m-pdk-ihpsg13g2 0.1.3, 3.3 V)
      - 12.00 by 5.53
      - 66.36
-     - 2.3 times
+     - 2.4 times
 
 The paper gives 18.62 um² for its 22 transistors in a 65 nm process, which
 is context only.
@@ -611,10 +669,10 @@ is context only.
 Signoff's drc, abutment, lvs, pex, lef, original and logic checks pass on
 the cell, logic at all nine corners, and dice_write_margin passes on the
 extracted netlist with 0.3646 V at ss, the least of its seven corners, in
-run ci-2c-4 (commit 3beed4d). Its Liberty, with clock-to-Q, setup, hold and
-pulse-width tables, is described in the Zidra characterisation document
-(Flip-flops), and signoff's liberty and arcs checks pass on it at tt, ss and
-ff. 
+run dice-buffer-r1 (signoff on the working tree of this layout). Its
+Liberty, with clock-to-Q, setup, hold and pulse-width tables, is described
+in the Zidra characterisation document (Flip-flops), and signoff's liberty
+and arcs checks pass on it at tt, ss and ff in the same run.
 
 
 Node spacing
@@ -628,18 +686,18 @@ runs it as the [[bench]] dice_spacing at tt only, because the geometry is
 the same at every corner. The rows dice_spacing_ac and dice_spacing_bd are
 the project's own, with limits set from this layout.
 
-.. list-table:: Spacing, run ci-2c-4 (commit 3beed4d)
+.. list-table:: Spacing, run dice-buffer-r1
    :header-rows: 1
 
    * - Nodes
      - Distance (um)
      - Row
    * - na to nc
-     - 29.38
-     - dice_spacing_ac, at least 29.0
+     - 31.55
+     - dice_spacing_ac, at least 31.5
    * - nb to nd
-     - 7.68
-     - dice_spacing_bd, at least 7.5
+     - 10.08
+     - dice_spacing_bd, at least 10.0
    * - ne to nb
      - 0.45
      - reported
@@ -648,8 +706,8 @@ the project's own, with limits set from this layout.
      - reported
 
 ne shares each equaliser half with one latch node, so it lies one gate
-length from nb and from nd by construction. nb and nd are 7.68 um apart,
-separated by the TSPC stages and the C-element.
+length from nb and from nd by construction. nb and nd are 10.08 um apart,
+separated by the clock buffer, the TSPC stages and the C-element.
 
 
 Planted faults
@@ -657,7 +715,7 @@ Planted faults
 
 Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of
 the project, followed by ``make gds extract``. Each must turn a passing item
-into a failing one. The results are those of run ci-2c-4 (commit 3beed4d).
+into a failing one. The results are those of run dice-buffer-r1.
 
 .. list-table::
    :header-rows: 1
@@ -668,13 +726,15 @@ into a failing one. The results are those of run ci-2c-4 (commit 3beed4d).
      - Caught by
    * - dice_no_m18
      - M18a and M18b left out
-     - logic: Q stays at 0 V where the model says 1
+     - logic: Q stays at -0.14 V where the model says 1, 11 of 23 steps
+       differ
    * - dice_d_clk_swapped
      - pins D and CLK swapped
-     - logic: Q differs from the model in 28 of 48 steps
+     - logic: Q differs from the model in 13 of 23 steps
    * - dice_ac_adjacent
-     - the na and nc parts placed side by side
-     - dice_spacing_ac: 2.02 um against at least 29.0 um
+     - the nc part moved to the left end, mirrored, beside na (the cell's
+       router finds no tracks for the pair elsewhere)
+     - dice_spacing_ac: 1.79 um against at least 31.5 um
    * - dice_weak_equaliser
      - both equaliser halves at the minimum width
      - dice_write_margin: 0.1545 V at ss against at least 0.3 V
@@ -689,42 +749,75 @@ leak writes the latch through M7, or through M8 and M9, and the equaliser.
 The block keeps the key register's clock low except during a load.
 
 The bench ``zidra/char/dice_retention.py`` (signoff's [[bench]]
-dice_retention for the locked row dice_clk_high_retention, at least 10 us at
+dice_retention for the locked row dice_clk_high_retention, at least 40 us at
 ff_3v6_125 and fs_3v6_125) captures a value on a rising CLK edge, checks it
 20 ns later, and then leaves CLK high. The value counts as lost at the
 first crossing of VDD/2 by Q or by any of na, nb, nc and nd, away from its
 stored level. Each stored value is run with D at 0 and at 1 after the edge,
 and held_us is the least of the four. A case that holds for 1000 us is
-reported at that ceiling with a note. One coarse 1 ms transient (0.5 us
+reported at that ceiling with a note. One coarse 1 ms transient (1 us
 steps, Gear integration) finds the loss, and a fine run with 8000 points
 over twice that time measures it, repeated at most three times over a
-doubled span if the value still holds.
+doubled span if the value still holds. ngspice can stop with "timestep too
+small" at the moment the latch flips, for one particular step, so a run
+that stops so is repeated once with a step 1 % shorter.
 
 In every case the worst is stored 1 with D at 0 after the edge. y then
 floats high, x floats low and is lifted by the leakage of M2 from s1, and
 once x has risen a few hundred millivolts M5 drains y and M7 writes a 0.
 
-.. list-table:: held_us from signoff runs on commit 66da6cb (signoff sim for the schematic)
+.. list-table:: held_us, run dice-buffer-r1 (extracted) and signoff sim on the schematic of the same tree
    :header-rows: 1
 
    * - Corner
      - Extracted netlist (us)
      - Schematic (us)
    * - ff_3v6_125
-     - 13.41
-     - 10.53
+     - 13.43
+     - 10.47
    * - fs_3v6_125
-     - 106.16
-     - 109.32
-   * - tt
-     - 1000 (ceiling)
-     - 1000 (ceiling)
+     - 105.08
+     - 108.61
 
-The row is met, narrowly at ff_3v6_125 (34 % above the limit on the
-extracted netlist). A weaker M3, a stronger M2 or less capacitance on x or
-y would reduce it. A charge balance at ff_3v6_125 on the schematic, from
-the leakage into x (0.101 nA from a DC run), the capacitance of x (1.87 fF)
-and of y (20.6 fF), and the coupling of y's fall into x through M5, gives
-11.6 us against the bench's 10.53 us. On the extracted netlist the same
-estimate gives 19.0 us against 13.41 us. ``tests/test_dice_retention.py``
-holds the schematic comparison within a factor of two.
+The row is missed at ff_3v6_125, where the cell holds a third of the 40 us
+asked, and stands on ``signoff/pending`` as
+zidra:spec:dice_clk_high_retention. The keeper on y of the Zidra
+architecture, two series PMOS devices from VDD to y gated by nb, is the
+part that closes it and is not built yet. A weaker M3, a stronger M2 or
+less capacitance on x or y would reduce the figure further. A charge
+balance at ff_3v6_125 on the schematic, from the leakage into x (0.101 nA
+from a DC run), the capacitance of x (1.87 fF) and of y (20.6 fF), and the
+coupling of y's fall into x through M5, gives 11.6 us against the bench's
+10.47 us. On the extracted netlist the same estimate gives 19.3 us against
+13.43 us. ``tests/test_dice_retention.py`` holds the schematic comparison
+within a factor of two.
+
+
+Slow clock edges
+================
+
+The Liberty admits every CLK slew up to max_transition (3.5 ns) and places
+no constraint on D while CLK is high. The bench
+``zidra/char/dice_clk_fall.py`` (signoff's [[bench]] dice_clk_fall for the
+project's row dice_clk_fall) holds the cell to both. For each stored value
+and each clock slew of the Liberty's CLK-to-Q tables up to CLK's
+max_transition (0.02, 0.08, 0.3, 1.0 and 3.5 ns), it writes the other
+value, captures the stored one on a 20 ps CLK edge, moves D to the other
+value 1 ns after the largest hold time of the three Liberty files (and at
+least 2 ns after the edge), and lets CLK fall 2 ns later at that slew. D
+and CLK are straight ramps through 50 ohm, D with a 0.3 ns slew, and Q
+carries 10 fF. The value counts as kept when Q never crosses VDD/2 after
+the capture and Q, na, nb, nc and nd lie within 10 % of VDD of their
+stored levels 5 ns after CLK has reached 0. A write or capture that does
+not land stops the bench with an error. held_ns is the largest slew at
+which every case of that slew and of every smaller one kept its value, and
+the row asks for at least 3.5 ns at all nine corners. The ten cases of a
+corner run one after another in a single transient with a 100 ps longest
+step, about 4 s a corner.
+
+Every case keeps its value at every corner, and held_ns is 3.5 ns at all
+nine (run dice-buffer-r1). The Liberty and this bench let D change while
+CLK is high. x then floats for the rest of the high phase, and a small
+charge on it turns M5 on. The CLK-high strike cases of the `Hardening
+study`_ do not cover that state, because they hold D at the captured
+value.

@@ -377,8 +377,8 @@ schematic of zi_tap contains no devices.
 Block rules
 ===========
 
-A block that places Zidra cells keeps to the rules below. The block is not
-built yet and is held by the pending row zidra:routed.
+A block that places Zidra cells keeps to the rules below. The routed block
+zidra_core keeps to them (``doc/block.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -396,7 +396,7 @@ built yet and is held by the pending row zidra:routed.
    * - widest cell 34.56 um (72 sites)
      - fits in the 35.04 um between two zi_tap cells 36 um apart. The LEF
        writer refuses a wider cell. The widest cell today is zi_dicetspc_1,
-       33.12 um.
+       34.56 um, exactly the limit.
    * - Metal1 followpins 1.20 um wide on both VDD and VSS
      - OpenROAD gives both nets one followpins width. At 1.20 um the VSS
        stripe covers exactly the merged VSS rail of two rows, and the VDD

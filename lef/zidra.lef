@@ -179,7 +179,7 @@ MACRO zi_dicetspc_1
   CLASS CORE ;
   FOREIGN zi_dicetspc_1 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 33.120 BY 4.620 ;
+  SIZE 34.560 BY 4.620 ;
   SYMMETRY X Y ;
   SITE ZiSite ;
   PIN CLK
@@ -187,7 +187,7 @@ MACRO zi_dicetspc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 18.375 0.820 18.600 3.615 ;
+        RECT 15.900 0.820 16.185 3.615 ;
     END
   END CLK
   PIN D
@@ -195,7 +195,7 @@ MACRO zi_dicetspc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 15.975 0.820 16.200 3.615 ;
+        RECT 17.895 0.820 18.120 3.615 ;
     END
   END D
   PIN Q
@@ -203,7 +203,7 @@ MACRO zi_dicetspc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 22.215 0.820 22.660 3.615 ;
+        RECT 24.135 0.820 24.580 3.615 ;
     END
   END Q
   PIN VDD
@@ -212,7 +212,7 @@ MACRO zi_dicetspc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 3.835 33.120 4.620 ;
+        RECT 0.000 3.835 34.560 4.620 ;
     END
   END VDD
   PIN VSS
@@ -221,115 +221,125 @@ MACRO zi_dicetspc_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.000 0.000 33.120 0.600 ;
+        RECT 0.000 0.000 34.560 0.600 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      POLYGON 0.620 1.855 0.620 2.145 0.630 2.145 0.630 2.285 0.840 2.285 0.840 1.855 ;
-      POLYGON 1.020 2.335 1.020 2.765 1.230 2.765 1.230 2.625 1.240 2.625 1.240 2.335 ;
-      POLYGON 1.485 0.820 1.485 1.285 1.460 1.285 1.460 3.600 1.485 3.600 1.485 3.615 1.645 3.615 1.645 3.600 1.670 3.600 1.670 1.285 1.645 1.285 1.645 0.820 ;
-      POLYGON 3.030 1.855 3.030 1.995 3.020 1.995 3.020 2.285 3.240 2.285 3.240 1.855 ;
-      POLYGON 3.420 2.335 3.420 2.765 3.630 2.765 3.630 2.625 3.640 2.625 3.640 2.335 ;
-      POLYGON 3.885 0.820 3.885 0.835 3.860 0.835 3.860 3.600 3.885 3.600 3.885 3.615 4.045 3.615 4.045 3.600 4.070 3.600 4.070 0.835 4.045 0.835 4.045 0.820 ;
-      POLYGON 4.495 0.820 4.495 1.255 4.470 1.255 4.470 1.545 4.680 1.545 4.680 1.255 4.655 1.255 4.655 0.820 ;
-      RECT 4.470 1.855 4.680 2.285 ;
-      POLYGON 5.300 0.820 5.300 1.110 5.325 1.110 5.325 1.545 5.485 1.545 5.485 1.110 5.510 1.110 5.510 0.820 ;
-      POLYGON 5.300 2.980 5.300 3.270 5.325 3.270 5.325 3.615 5.485 3.615 5.485 3.270 5.510 3.270 5.510 2.980 ;
-      POLYGON 6.960 0.820 6.960 1.110 6.985 1.110 6.985 1.545 7.145 1.545 7.145 1.110 7.170 1.110 7.170 0.820 ;
-      POLYGON 6.960 2.980 6.960 3.270 6.985 3.270 6.985 3.615 7.145 3.615 7.145 3.270 7.170 3.270 7.170 2.980 ;
-      POLYGON 7.815 0.820 7.815 1.255 7.790 1.255 7.790 1.545 8.000 1.545 8.000 1.255 7.975 1.255 7.975 0.820 ;
-      RECT 7.930 1.855 8.140 2.285 ;
-      POLYGON 8.620 2.980 8.620 3.270 8.645 3.270 8.645 3.615 8.805 3.615 8.805 3.270 8.830 3.270 8.830 2.980 ;
-      RECT 9.590 2.335 9.800 2.765 ;
-      POLYGON 10.255 0.820 10.255 1.255 10.230 1.255 10.230 1.545 10.440 1.545 10.440 1.255 10.415 1.255 10.415 0.820 ;
-      RECT 10.230 2.095 10.440 2.525 ;
-      POLYGON 11.085 0.820 11.085 1.255 11.060 1.255 11.060 1.545 11.270 1.545 11.270 1.255 11.245 1.255 11.245 0.820 ;
-      POLYGON 11.915 0.820 11.915 1.255 11.890 1.255 11.890 1.545 12.100 1.545 12.100 1.255 12.075 1.255 12.075 0.820 ;
-      POLYGON 12.745 0.820 12.745 1.255 12.720 1.255 12.720 1.545 12.930 1.545 12.930 1.255 12.905 1.255 12.905 0.820 ;
-      POLYGON 13.575 0.820 13.575 1.255 13.550 1.255 13.550 1.545 13.760 1.545 13.760 1.255 13.735 1.255 13.735 0.820 ;
-      POLYGON 14.405 0.820 14.405 1.255 14.380 1.255 14.380 1.545 14.590 1.545 14.590 1.255 14.565 1.255 14.565 0.820 ;
-      POLYGON 15.235 0.820 15.235 1.255 15.210 1.255 15.210 1.545 15.420 1.545 15.420 1.255 15.395 1.255 15.395 0.820 ;
-      RECT 16.820 0.810 17.030 1.240 ;
-      RECT 17.650 3.190 17.860 3.620 ;
-      RECT 17.790 2.335 18.000 2.765 ;
-      RECT 19.220 3.190 19.430 3.620 ;
-      RECT 20.050 0.810 20.260 1.240 ;
-      RECT 20.190 2.095 20.400 2.525 ;
-      RECT 20.790 2.095 21.000 2.525 ;
-      RECT 21.760 2.095 21.970 2.525 ;
-      POLYGON 23.215 0.820 23.215 0.905 23.190 0.905 23.190 1.195 23.215 1.195 23.215 1.545 23.375 1.545 23.375 1.195 23.400 1.195 23.400 0.905 23.375 0.905 23.375 0.820 ;
-      RECT 23.190 2.095 23.400 2.525 ;
-      POLYGON 24.045 0.820 24.045 1.255 24.020 1.255 24.020 1.545 24.230 1.545 24.230 1.255 24.205 1.255 24.205 0.820 ;
-      POLYGON 24.875 0.820 24.875 0.905 24.850 0.905 24.850 1.195 24.875 1.195 24.875 1.545 25.035 1.545 25.035 1.195 25.060 1.195 25.060 0.905 25.035 0.905 25.035 0.820 ;
-      POLYGON 25.705 0.820 25.705 1.255 25.680 1.255 25.680 1.545 25.890 1.545 25.890 1.255 25.865 1.255 25.865 0.820 ;
-      POLYGON 26.535 0.820 26.535 0.905 26.510 0.905 26.510 1.195 26.535 1.195 26.535 1.545 26.695 1.545 26.695 1.195 26.720 1.195 26.720 0.905 26.695 0.905 26.695 0.820 ;
-      POLYGON 27.365 0.820 27.365 1.255 27.340 1.255 27.340 1.545 27.550 1.545 27.550 1.255 27.525 1.255 27.525 0.820 ;
-      POLYGON 28.195 0.820 28.195 0.905 28.170 0.905 28.170 1.195 28.195 1.195 28.195 1.545 28.355 1.545 28.355 1.195 28.380 1.195 28.380 0.905 28.355 0.905 28.355 0.820 ;
-      POLYGON 28.940 1.855 28.940 2.145 28.950 2.145 28.950 2.285 29.160 2.285 29.160 1.855 ;
-      POLYGON 29.340 2.335 29.340 2.765 29.550 2.765 29.550 2.625 29.560 2.625 29.560 2.335 ;
-      POLYGON 29.805 0.820 29.805 0.835 29.780 0.835 29.780 3.600 29.805 3.600 29.805 3.615 29.965 3.615 29.965 3.600 29.990 3.600 29.990 0.835 29.965 0.835 29.965 0.820 ;
-      POLYGON 30.380 1.855 30.380 2.145 30.390 2.145 30.390 2.285 30.600 2.285 30.600 1.855 ;
-      POLYGON 30.780 2.335 30.780 2.765 30.990 2.765 30.990 2.625 31.000 2.625 31.000 2.335 ;
-      POLYGON 31.245 0.820 31.245 1.285 31.220 1.285 31.220 3.600 31.245 3.600 31.245 3.615 31.405 3.615 31.405 3.600 31.430 3.600 31.430 1.285 31.405 1.285 31.405 0.820 ;
+      POLYGON 1.235 0.820 1.235 1.285 1.210 1.285 1.210 3.600 1.235 3.600 1.235 3.615 1.395 3.615 1.395 3.600 1.420 3.600 1.420 1.285 1.395 1.285 1.395 0.820 ;
+      POLYGON 1.640 2.335 1.640 2.625 1.650 2.625 1.650 2.765 1.860 2.765 1.860 2.335 ;
+      POLYGON 2.040 1.855 2.040 2.285 2.250 2.285 2.250 2.145 2.260 2.145 2.260 1.855 ;
+      POLYGON 2.540 1.855 2.540 2.145 2.550 2.145 2.550 2.285 2.760 2.285 2.760 1.855 ;
+      POLYGON 2.940 2.335 2.940 2.765 3.160 2.765 3.160 2.475 3.150 2.475 3.150 2.335 ;
+      POLYGON 3.405 0.820 3.405 0.835 3.380 0.835 3.380 3.600 3.405 3.600 3.405 3.615 3.565 3.615 3.565 3.600 3.590 3.600 3.590 0.835 3.565 0.835 3.565 0.820 ;
+      POLYGON 4.015 0.820 4.015 1.255 3.990 1.255 3.990 1.545 4.200 1.545 4.200 1.255 4.175 1.255 4.175 0.820 ;
+      RECT 3.990 1.855 4.200 2.285 ;
+      POLYGON 4.820 0.820 4.820 1.110 4.845 1.110 4.845 1.545 5.005 1.545 5.005 1.110 5.030 1.110 5.030 0.820 ;
+      POLYGON 4.820 2.980 4.820 3.270 4.845 3.270 4.845 3.615 5.005 3.615 5.005 3.270 5.030 3.270 5.030 2.980 ;
+      POLYGON 6.480 0.820 6.480 1.110 6.505 1.110 6.505 1.545 6.665 1.545 6.665 1.110 6.690 1.110 6.690 0.820 ;
+      POLYGON 6.480 2.980 6.480 3.270 6.505 3.270 6.505 3.615 6.665 3.615 6.665 3.270 6.690 3.270 6.690 2.980 ;
+      POLYGON 7.335 0.820 7.335 1.255 7.310 1.255 7.310 1.545 7.520 1.545 7.520 1.255 7.495 1.255 7.495 0.820 ;
+      RECT 7.450 1.855 7.660 2.285 ;
+      POLYGON 8.140 2.980 8.140 3.270 8.165 3.270 8.165 3.615 8.325 3.615 8.325 3.270 8.350 3.270 8.350 2.980 ;
+      RECT 9.110 2.335 9.320 2.765 ;
+      POLYGON 9.775 0.820 9.775 1.255 9.750 1.255 9.750 1.545 9.960 1.545 9.960 1.255 9.935 1.255 9.935 0.820 ;
+      RECT 9.750 2.095 9.960 2.525 ;
+      POLYGON 10.605 0.820 10.605 1.255 10.580 1.255 10.580 1.545 10.790 1.545 10.790 1.255 10.765 1.255 10.765 0.820 ;
+      POLYGON 11.435 0.820 11.435 1.255 11.410 1.255 11.410 1.545 11.620 1.545 11.620 1.255 11.595 1.255 11.595 0.820 ;
+      POLYGON 12.265 0.820 12.265 1.255 12.240 1.255 12.240 1.545 12.450 1.545 12.450 1.255 12.425 1.255 12.425 0.820 ;
+      POLYGON 13.095 0.820 13.095 1.255 13.070 1.255 13.070 1.545 13.280 1.545 13.280 1.255 13.255 1.255 13.255 0.820 ;
+      POLYGON 13.925 0.820 13.925 1.255 13.900 1.255 13.900 1.545 14.110 1.545 14.110 1.255 14.085 1.255 14.085 0.820 ;
+      POLYGON 14.755 0.820 14.755 1.255 14.730 1.255 14.730 1.545 14.940 1.545 14.940 1.255 14.915 1.255 14.915 0.820 ;
+      POLYGON 15.535 0.820 15.535 0.835 15.510 0.835 15.510 3.615 15.720 3.615 15.720 0.835 15.695 0.835 15.695 0.820 ;
+      RECT 16.480 2.095 16.690 2.525 ;
+      POLYGON 17.225 0.820 17.225 1.285 17.200 1.285 17.200 3.240 17.225 3.240 17.225 3.615 17.385 3.615 17.385 3.240 17.410 3.240 17.410 1.285 17.385 1.285 17.385 0.820 ;
+      RECT 18.740 0.810 18.950 1.240 ;
+      RECT 19.570 3.190 19.780 3.620 ;
+      RECT 19.710 2.335 19.920 2.765 ;
+      RECT 20.310 2.095 20.520 2.525 ;
+      RECT 21.140 3.190 21.350 3.620 ;
+      RECT 21.970 0.810 22.180 1.240 ;
+      RECT 22.110 2.095 22.320 2.525 ;
+      RECT 22.710 2.095 22.920 2.525 ;
+      RECT 23.680 2.095 23.890 2.525 ;
+      POLYGON 25.135 0.820 25.135 0.905 25.110 0.905 25.110 1.195 25.135 1.195 25.135 1.545 25.295 1.545 25.295 1.195 25.320 1.195 25.320 0.905 25.295 0.905 25.295 0.820 ;
+      RECT 25.110 2.095 25.320 2.525 ;
+      POLYGON 25.965 0.820 25.965 1.255 25.940 1.255 25.940 1.545 26.150 1.545 26.150 1.255 26.125 1.255 26.125 0.820 ;
+      POLYGON 26.795 0.820 26.795 0.905 26.770 0.905 26.770 1.195 26.795 1.195 26.795 1.545 26.955 1.545 26.955 1.195 26.980 1.195 26.980 0.905 26.955 0.905 26.955 0.820 ;
+      POLYGON 27.625 0.820 27.625 1.255 27.600 1.255 27.600 1.545 27.810 1.545 27.810 1.255 27.785 1.255 27.785 0.820 ;
+      POLYGON 28.455 0.820 28.455 0.905 28.430 0.905 28.430 1.195 28.455 1.195 28.455 1.545 28.615 1.545 28.615 1.195 28.640 1.195 28.640 0.905 28.615 0.905 28.615 0.820 ;
+      POLYGON 29.285 0.820 29.285 1.255 29.260 1.255 29.260 1.545 29.470 1.545 29.470 1.255 29.445 1.255 29.445 0.820 ;
+      POLYGON 30.115 0.820 30.115 0.905 30.090 0.905 30.090 1.195 30.115 1.195 30.115 1.545 30.275 1.545 30.275 1.195 30.300 1.195 30.300 0.905 30.275 0.905 30.275 0.820 ;
+      POLYGON 30.870 1.855 30.870 1.995 30.860 1.995 30.860 2.285 31.080 2.285 31.080 1.855 ;
+      POLYGON 31.260 2.335 31.260 2.765 31.470 2.765 31.470 2.625 31.480 2.625 31.480 2.335 ;
+      POLYGON 31.725 0.820 31.725 0.835 31.700 0.835 31.700 3.600 31.725 3.600 31.725 3.615 31.885 3.615 31.885 3.600 31.910 3.600 31.910 0.835 31.885 0.835 31.885 0.820 ;
+      POLYGON 32.300 1.855 32.300 2.145 32.310 2.145 32.310 2.285 32.520 2.285 32.520 1.855 ;
+      POLYGON 32.700 2.335 32.700 2.765 32.910 2.765 32.910 2.625 32.920 2.625 32.920 2.335 ;
+      POLYGON 33.165 0.820 33.165 1.285 33.140 1.285 33.140 3.600 33.165 3.600 33.165 3.615 33.325 3.615 33.325 3.600 33.350 3.600 33.350 1.285 33.325 1.285 33.325 0.820 ;
     LAYER Metal2 ;
-      RECT 0.625 1.325 0.825 2.145 ;
-      RECT 1.035 0.905 1.235 2.625 ;
-      RECT 1.465 1.315 1.665 2.035 ;
-      RECT 3.025 1.735 3.225 2.455 ;
-      RECT 3.435 1.745 3.635 2.625 ;
-      RECT 3.865 0.895 4.065 1.615 ;
-      RECT 4.475 0.895 4.675 1.615 ;
-      RECT 4.475 1.995 4.675 2.875 ;
-      RECT 5.305 0.390 5.505 1.110 ;
-      RECT 5.305 1.325 5.505 3.270 ;
-      RECT 6.965 0.390 7.165 1.110 ;
-      RECT 6.965 1.325 7.165 3.270 ;
-      RECT 7.795 0.895 7.995 1.615 ;
-      RECT 7.935 1.995 8.135 2.875 ;
-      RECT 8.625 1.325 8.825 3.270 ;
-      RECT 9.595 0.485 9.795 2.625 ;
-      RECT 10.235 0.895 10.435 1.615 ;
-      RECT 10.235 2.155 10.435 2.875 ;
-      RECT 11.065 1.255 11.265 3.295 ;
-      RECT 11.895 0.895 12.095 1.615 ;
-      RECT 12.725 1.255 12.925 3.295 ;
-      RECT 13.555 0.895 13.755 1.615 ;
-      RECT 14.385 1.255 14.585 3.295 ;
-      RECT 15.215 0.895 15.415 1.615 ;
-      RECT 16.825 0.810 17.025 3.715 ;
-      RECT 17.655 3.330 17.855 4.050 ;
-      RECT 17.795 2.155 17.995 2.875 ;
-      RECT 18.395 2.155 18.595 2.875 ;
-      RECT 19.225 0.485 19.425 3.620 ;
-      RECT 20.055 0.380 20.255 1.100 ;
-      RECT 20.195 2.235 20.395 3.715 ;
-      RECT 20.795 1.325 20.995 2.385 ;
-      RECT 21.765 0.905 21.965 2.385 ;
-      RECT 23.195 0.475 23.395 1.195 ;
-      RECT 23.195 2.155 23.395 2.875 ;
-      RECT 24.025 1.255 24.225 3.295 ;
-      RECT 24.855 0.475 25.055 1.195 ;
-      RECT 25.685 1.255 25.885 3.295 ;
-      RECT 26.515 0.475 26.715 1.195 ;
-      RECT 27.345 1.255 27.545 3.295 ;
-      RECT 28.175 0.475 28.375 1.195 ;
-      RECT 28.945 1.425 29.145 2.145 ;
-      RECT 29.355 1.905 29.555 2.625 ;
-      RECT 29.785 0.475 29.985 1.195 ;
-      RECT 30.385 0.905 30.585 2.145 ;
-      RECT 30.795 1.325 30.995 2.625 ;
-      RECT 31.225 1.735 31.425 2.455 ;
+      RECT 1.215 2.575 1.415 3.295 ;
+      RECT 1.645 0.905 1.845 2.625 ;
+      RECT 2.055 1.325 2.255 2.145 ;
+      RECT 2.545 1.425 2.745 2.145 ;
+      RECT 2.955 2.475 3.155 3.295 ;
+      RECT 3.385 0.895 3.585 1.615 ;
+      RECT 3.995 0.895 4.195 1.615 ;
+      RECT 3.995 1.995 4.195 2.715 ;
+      RECT 4.825 0.390 5.025 1.110 ;
+      RECT 4.825 1.325 5.025 3.270 ;
+      RECT 6.485 0.390 6.685 1.110 ;
+      RECT 6.485 1.325 6.685 3.270 ;
+      RECT 7.315 0.895 7.515 1.615 ;
+      RECT 7.455 1.995 7.655 2.715 ;
+      RECT 8.145 1.325 8.345 3.270 ;
+      RECT 9.115 0.485 9.315 2.625 ;
+      RECT 9.755 0.895 9.955 1.615 ;
+      RECT 9.755 2.155 9.955 2.875 ;
+      RECT 10.585 1.255 10.785 3.715 ;
+      RECT 11.415 0.895 11.615 1.615 ;
+      RECT 12.245 1.255 12.445 3.715 ;
+      RECT 13.075 0.895 13.275 1.615 ;
+      RECT 13.905 1.255 14.105 3.715 ;
+      RECT 14.735 0.895 14.935 1.615 ;
+      RECT 15.515 3.325 15.715 4.135 ;
+      RECT 15.905 2.155 16.105 2.875 ;
+      RECT 16.485 2.235 16.685 4.135 ;
+      RECT 17.205 1.735 17.405 2.455 ;
+      RECT 18.745 0.810 18.945 4.135 ;
+      RECT 19.575 3.330 19.775 4.135 ;
+      RECT 19.715 1.905 19.915 2.625 ;
+      RECT 20.315 1.735 20.515 2.455 ;
+      RECT 21.145 0.485 21.345 3.620 ;
+      RECT 21.975 0.380 22.175 1.100 ;
+      RECT 22.115 2.235 22.315 4.135 ;
+      RECT 22.715 1.325 22.915 2.385 ;
+      RECT 23.685 0.905 23.885 2.385 ;
+      RECT 25.115 0.475 25.315 1.195 ;
+      RECT 25.115 2.155 25.315 2.875 ;
+      RECT 25.945 1.255 26.145 3.715 ;
+      RECT 26.775 0.475 26.975 1.195 ;
+      RECT 27.605 1.255 27.805 3.715 ;
+      RECT 28.435 0.475 28.635 1.195 ;
+      RECT 29.265 1.255 29.465 3.715 ;
+      RECT 30.095 0.475 30.295 1.195 ;
+      RECT 30.865 1.995 31.065 3.295 ;
+      RECT 31.275 1.745 31.475 2.625 ;
+      RECT 31.705 0.475 31.905 1.195 ;
+      RECT 32.305 0.905 32.505 2.145 ;
+      RECT 32.715 1.325 32.915 2.625 ;
+      RECT 33.145 1.315 33.345 2.035 ;
     LAYER Metal3 ;
-      RECT 0.580 1.370 31.040 1.570 ;
-      RECT 0.990 0.950 30.630 1.150 ;
-      RECT 1.420 1.790 29.190 1.990 ;
-      RECT 2.980 2.210 31.470 2.410 ;
-      RECT 4.430 2.630 23.440 2.830 ;
-      RECT 5.260 0.530 7.210 0.730 ;
-      RECT 9.550 0.530 20.300 0.730 ;
-      RECT 11.020 3.050 27.590 3.250 ;
-      RECT 16.780 3.470 20.440 3.670 ;
+      RECT 1.170 3.050 31.110 3.250 ;
+      RECT 1.600 0.950 32.550 1.150 ;
+      RECT 2.010 1.370 32.960 1.570 ;
+      RECT 2.500 1.790 33.390 1.990 ;
+      RECT 3.950 2.210 20.560 2.410 ;
+      RECT 4.780 0.530 6.730 0.730 ;
+      RECT 9.070 0.530 22.220 0.730 ;
+      RECT 9.710 2.630 25.360 2.830 ;
+      RECT 10.540 3.470 29.510 3.670 ;
+      RECT 15.470 3.890 16.730 4.090 ;
+      RECT 18.700 3.890 22.360 4.090 ;
   END
 END zi_dicetspc_1
 

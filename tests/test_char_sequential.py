@@ -253,7 +253,7 @@ def test_setup_matches_a_deck_that_sweeps_the_data_edge(extracted, tmp_path):
     output = (folder/"setup_fall_tt.out").read_text()
     sweep = {float(lead)*1e-12: (float(delay), float(end))
              for lead, delay, end in re.findall(r"^sweep (\S+) (\S+) (\S+)$", output, re.MULTILINE)}
-    assert len(sweep) == 26, "the sweep printed too few points"
+    assert len(sweep) == 17, "the sweep printed too few points"
     unhurried = sweep.pop(1.2e-9)[0]
     assert all(end < 0.1*CORNER.vdd for _, end in sweep.values()), "the sweep reached leads that lose the value"
 
@@ -267,13 +267,13 @@ def test_setup_matches_a_deck_that_sweeps_the_data_edge(extracted, tmp_path):
                             "setup") as found.session:
         value = found.point(3e-10, 2e-11, None).value
 
-    # the search returns the passing end of a bracket 8 ps wide; a rising D needs about -35 ps here
+    # the search returns the passing end of a bracket 8 ps wide; a rising D needs about -260 ps here
     assert value == pytest.approx(crossing(sweep, (1 + sequential.PUSHOUT)*unhurried), abs=12e-12)
 
 
 def test_clock_capacitance_within_gate_oxide_estimate(extracted, tmp_path):
     text = NETLIST.read_text()
-    assert len(gated_devices(text, "CLK")) == 17, "the CLK-gated fingers of the extracted netlist have changed"
+    assert len(gated_devices(text, "CLK")) == 14, "the CLK-gated fingers of the extracted netlist have changed"
 
     # full oxide over the whole swing and both overlaps of every CLK-gated finger, and the wiring of CLK
     estimate = gate_estimate(text, "CLK", overlaps=2)

@@ -206,6 +206,29 @@ def test_bench_with_a_garbled_waveform_fails(monkeypatch, tmp_path, capsys):
     assert "is not a row of 6 numbers" in capsys.readouterr().err
 
 
+def test_a_run_stopped_on_its_timestep_is_repeated_once_with_a_shorter_step(monkeypatch, tmp_path, capsys):
+    bench_env(monkeypatch, tmp_path)
+    put_stub_on_path(tmp_path, monkeypatch, "ngspice", CASES/"ngspice_stub.py")
+    monkeypatch.setenv("STUB_TIMESTEP", "first")
+    monkeypatch.setenv("STUB_LOSS", "q1_d0=12e-6")
+
+    assert dice_retention.main([]) == 0
+    assert printed(capsys.readouterr().out)["held_us"] == pytest.approx(12.0, abs=1e-3)
+    retried = sorted(tmp_path.glob("run/**/q1_d0_retry/q1_d0.sp"))
+    first = (retried[0].parent.parent/"q1_d0"/"q1_d0.sp").read_text()
+    step = lambda text: float(next(line for line in text.splitlines() if line.startswith(".tran")).split()[-1])
+    assert step(retried[0].read_text()) == pytest.approx(step(first)/dice_retention.RETRY_POINTS, rel=1e-3)
+
+
+def test_a_run_stopped_on_its_timestep_twice_fails(monkeypatch, tmp_path, capsys):
+    bench_env(monkeypatch, tmp_path)
+    put_stub_on_path(tmp_path, monkeypatch, "ngspice", CASES/"ngspice_stub.py")
+    monkeypatch.setenv("STUB_TIMESTEP", "always")
+
+    assert dice_retention.main([]) == 1
+    assert "q0_d0_retry" in capsys.readouterr().err
+
+
 def test_bench_prints_the_ceiling_with_notes_when_nothing_is_lost(monkeypatch, tmp_path, capsys):
     bench_env(monkeypatch, tmp_path)
     put_stub_on_path(tmp_path, monkeypatch, "ngspice", CASES/"ngspice_stub.py")

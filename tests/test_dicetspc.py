@@ -6,6 +6,7 @@ from zidra.cells import zi_dicetspc_1 as dice
 
 DBU = 0.001
 HEIGHT = round(template.ROW_HEIGHT/DBU)
+WIDTH = 10000
 M1_TEXT, M3_TEXT = (8, 25), (30, 25)
 
 
@@ -34,7 +35,7 @@ def test_route_joins_each_net_on_its_own_track():
         "a": [(1000, 820, 1160, 1545), (5000, 820, 1160 + 4000, 1545)],
         "b": [(3000, 2980, 3160, 3615), (7000, 2980, 7160, 3615)],
     })
-    dice.route(layout, top, nets)
+    dice.route(layout, top, nets, WIDTH)
 
     assert nets[0].track != nets[1].track
     metal3 = region(layout, top, dice.METAL3)
@@ -48,7 +49,7 @@ def test_route_keeps_wiring_half_a_space_inside_the_row():
         "a": [(1000, 820, 1160, 1095), (5000, 820, 5160, 1095)],
         "b": [(3000, 3340, 3160, 3615), (7000, 3340, 7160, 3615)],
     })
-    dice.route(layout, top, nets)
+    dice.route(layout, top, nets, WIDTH)
 
     edge = round(dice.METAL_SPACE/2/DBU)
     for layer in (dice.METAL2, dice.METAL3):
@@ -56,9 +57,25 @@ def test_route_keeps_wiring_half_a_space_inside_the_row():
         assert box.bottom >= edge and box.top <= HEIGHT - edge, layer
 
 
+@pytest.mark.parametrize("x, routed", [(250, True), (245, False), (WIDTH - 250, True), (WIDTH - 245, False)],
+                         ids=["left-inside", "left-past", "right-inside", "right-past"])
+def test_route_keeps_wiring_half_a_space_inside_the_sides(x, routed):
+    # a point's segment reaches 145 nm past its via centre, and the side keeps 105 nm
+    layout, top, nets = synthetic({"a": [(x - 80, 820, x + 80, 1545), (5000, 820, 5160, 1545)]})
+    if not routed:
+        with pytest.raises(dice.RouteError):
+            dice.route(layout, top, nets, WIDTH)
+        return
+    dice.route(layout, top, nets, WIDTH)
+
+    box = region(layout, top, dice.METAL3).bbox()
+    edge = round(dice.METAL_SPACE/2/DBU)
+    assert box.left >= edge and box.right <= WIDTH - edge
+
+
 def test_route_lengthens_short_drops_for_metal2_area():
     layout, top, nets = synthetic({"a": [(1000, 820, 1160, 1545), (5000, 820, 5160, 1545)]})
-    dice.route(layout, top, nets)
+    dice.route(layout, top, nets, WIDTH)
 
     for polygon in region(layout, top, dice.METAL2).each():
         assert polygon.area()*DBU**2 >= dice.METAL_AREA - 1e-9
@@ -71,7 +88,7 @@ def test_route_fails_plainly_when_two_nets_cross_over_each_other():
         "b": [(1000, 3340, 1160, 3615), (5000, 820, 5160, 1095)],
     })
     with pytest.raises(dice.RouteError, match="cannot all be given a Metal3 track"):
-        dice.route(layout, top, nets)
+        dice.route(layout, top, nets, WIDTH)
 
 
 def test_route_stops_after_its_trial_budget():
@@ -80,7 +97,7 @@ def test_route_stops_after_its_trial_budget():
         "b": [(3000, 2980, 3160, 3615), (7000, 2980, 7160, 3615)],
     })
     with pytest.raises(dice.RouteError, match="in 1 trials"):
-        dice.route(layout, top, nets, budget=1)
+        dice.route(layout, top, nets, WIDTH, budget=1)
 
 
 # gate pads
@@ -156,6 +173,6 @@ def test_cell_has_the_schematic_devices(cell):
     from zidra.study import rail_width
 
     nmos, pmos = rail_width.device_widths(*cell)
-    assert len(nmos) == 27 and len(pmos) == 15
-    assert sum(nmos) == pytest.approx(5*0.76 + 22*1.32, abs=1e-6)
-    assert sum(pmos) == pytest.approx(7*0.76 + 8*1.135, abs=1e-6)
+    assert len(nmos) == 29 and len(pmos) == 17
+    assert sum(nmos) == pytest.approx(6*0.76 + 23*1.32, abs=1e-6)
+    assert sum(pmos) == pytest.approx(8*0.76 + 9*1.135, abs=1e-6)

@@ -29,8 +29,8 @@ def test_extracted_netlist_keeps_continuations_and_capacitors():
 def test_the_key_cell_schematic_reads_with_its_inner_nets():
     cell = netlist.read(ROOT/"cells"/"zi_dicetspc_1.cdl", "zi_dicetspc_1")
 
-    assert len(cell.devices) == 23
-    assert {"na", "nb", "nc", "nd", "ne", "x", "y"} <= cell.nets()
+    assert len(cell.devices) == 27
+    assert {"na", "nb", "nc", "nd", "ne", "x", "y", "clkb", "clki"} <= cell.nets()
 
 
 @pytest.mark.parametrize("case, name, message", [

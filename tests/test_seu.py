@@ -28,6 +28,10 @@ def single(node="nb", stored=0, clk=0) -> seu.Case:
     return seu.Case((node,), stored, clk, "single" if clk == 0 else None)
 
 
+def clock(node="clki", stored=1) -> seu.Case:
+    return seu.Case((node,), stored, 0, None, 1 - stored)
+
+
 # bisection
 
 def test_bisection_closes_on_a_known_threshold():
@@ -152,10 +156,50 @@ def test_every_case_is_named_once():
     chosen = seu.cases()
     names = [case.name for case in chosen]
 
-    assert len(names) == len(set(names)) == 26
+    assert len(names) == len(set(names)) == 30
     assert sum(case.limit == "single" for case in chosen) == 10
     assert {case.name for case in chosen if case.limit == "shared"} == {"nb_ne_q0_clk0", "ne_nd_q0_clk0"}
-    assert all(case.clk == 1 for case in chosen if case.limit is None)
+    assert all(case.clk == 1 or case.data != case.stored for case in chosen if case.limit is None)
+
+
+def test_the_cases_with_d_at_the_stored_value_keep_their_names():
+    latch = [f"{node}_q{stored}_clk{clk}" for clk in (0, 1) for stored in (0, 1)
+             for node in ("na", "nb", "nc", "nd", "ne")]
+    stages = ["x_q0_clk1", "y_q0_clk1", "x_q1_clk1", "y_q1_clk1"]
+    shared = ["nb_ne_q0_clk0", "ne_nd_q0_clk0"]
+
+    kept = [case for case in seu.cases() if case.data == case.stored]
+
+    assert [case.name for case in kept] == latch + stages + shared
+    assert seu.Case(("nb",), 1, 0, "single") == seu.Case(("nb",), 1, 0, "single", 1)
+
+
+def test_the_clock_buffer_is_struck_with_d_at_the_other_value():
+    chosen = {case.name: case for case in seu.cases() if case.data != case.stored}
+
+    assert set(chosen) == {"clkb_q0_d1_clk0", "clkb_q1_d0_clk0", "clki_q0_d1_clk0", "clki_q1_d0_clk0"}
+    for case in chosen.values():
+        assert case.nodes in (("clkb",), ("clki",))
+        assert case.clk == 0 and case.limit is None and case.data == 1 - case.stored
+    assert seu.case_line(chosen["clki_q1_d0_clk0"], seu.Outcome(1.0, 4.90625, 8), "tt", 1.0, 10)["d"] == 0
+    assert seu.case_line(single(), seu.Outcome(1.0, 4.90625, 8), "tt", 1.0, 10)["d"] == 0
+
+
+@pytest.mark.parametrize("stored", [0, 1])
+def test_levels_with_clk_low_and_d_at_the_other_value(stored):
+    held = seu.levels(stored, 0)
+    other = seu.levels(stored, 0, 1 - stored)
+
+    assert other["clkb"] == 1 and other["clki"] == 0
+    assert other["x"] == stored and other["y"] == 1
+    assert {node: other[node] for node in seu.JUDGED} == {node: held[node] for node in seu.JUDGED}
+    assert other["ne"] == held["ne"] == 1 - stored
+
+
+def test_levels_refuse_d_at_the_other_value_with_clk_high():
+    assert seu.levels(1, 1)["clkb"] == 0 and seu.levels(1, 1)["clki"] == 1
+    with pytest.raises(seu.SeuError, match="with CLK high"):
+        seu.levels(1, 1, 0)
 
 
 # ngspice output
@@ -201,6 +245,25 @@ def test_deck_ties_each_trial_to_its_own_instance():
     assert "vclk_a a_clk 0 3.3" in deck and "vd_a a_d 0 3.3" in deck
     assert "vclk_b b_clk 0 0" in deck and "istrike_b" not in deck
     assert "v(a_y)=3.3" in deck and "v(a_x)=0" in deck and "v(b_nb)=3.3" in deck
+
+
+@pytest.mark.parametrize("node, stored", [("clkb", 0), ("clkb", 1), ("clki", 0), ("clki", 1)])
+def test_deck_drives_d_at_the_other_value_in_the_clock_buffer_cases(node, stored):
+    cell = seu.probe(seu.NETLIST)
+    case = clock(node, stored)
+    high, low = f"{VDD:g}", "0"
+
+    deck = seu.deck("* header", cell, VDD, {"a": (case, 40.0)}, "clock buffer")
+
+    assert "clkb" in cell.ports and "clki" in cell.ports
+    assert "vclk_a a_clk 0 0\n" in deck
+    assert f"vd_a a_d 0 {high if stored == 0 else low}\n" in deck
+    initial = next(line for line in deck.splitlines() if line.startswith(".ic")).split()[1:]
+    assert f"v(a_clkb)={high}" in initial and f"v(a_clki)={low}" in initial
+    assert f"v(a_x)={high if stored == 1 else low}" in initial and f"v(a_y)={high}" in initial
+    assert f"v(a_nb)={high if stored == 0 else low}" in initial and f"v(a_na)={high if stored == 1 else low}" in initial
+    strike = next(line for line in deck.splitlines() if line.startswith(f"istrike_a_{node}")).split()
+    assert strike[1:3] == ([f"strike_a_{node}", "0"] if node == "clkb" else ["0", f"strike_a_{node}"])
 
 
 def test_a_run_name_is_used_once(monkeypatch, tmp_path, capsys):

@@ -46,8 +46,8 @@ module zi_dicetspc_1 (D, CLK, Q);
   reg Q;
   always @(posedge CLK) Q <= D;
   specify
-    (posedge CLK => (Q : D)) = (0.611, 0.611);
-    $setuphold(posedge CLK, D, 0.291, 0.324);
+    (posedge CLK => (Q : D)) = (0.885, 0.893);
+    $setuphold(posedge CLK, D, 0.034, 0.566);
   endspecify
 endmodule
 `endcelldefine

@@ -241,3 +241,41 @@ class CElement(Part):
             m1rows=(),
             m1columns=(nbcolumn, ndcolumn, self.m1column(name="qcolumn", elements=(q_n, q_p)).multim1column),
         )
+
+
+class ClockBuffer(Part):
+    """M24/M23 (gate CLK) drive clkb; M26/M25 (gate clkb) drive clki for the TSPC stages."""
+
+    def build_generator(self):
+        clk, clkb = self.net("clk"), self.net("clkb")
+        n0, k0, p0 = (self.nmos(name="n0", net=clk, w_size="min"), self.polyknot(name="k0", net=clk),
+                      self.pmos(name="p0", net=clk, w_size="min"))
+        n1, k1, p1 = (self.nmos(name="n1", net=clkb, w_size="max"), self.polyknot(name="k1", net=clkb),
+                      self.pmos(name="p1", net=clkb, w_size="max"))
+
+        clkb_n, clkb_p = self.nsd("clkb", "clkb_n"), self.psd("clkb", "clkb_p")
+        clki_n, clki_p = self.nsd("clki", "clki_n"), self.psd("clki", "clki_p")
+        sd0 = self.column("sd0", clkb_n, clkb_p)
+        t0 = self.column("t0", n0, k0, p0, connect=True)
+        clkpad, clkcolumn = self.pad("clkpad", "clk")
+        clkbpad, clkbcolumn = self.pad("clkbpad", "clkb", left=(t0, clkpad))
+        columns = (
+            sd0,
+            t0,
+            self.column("sd1", self.nsd("vss", "vss0"), self.psd("vdd", "vdd0")),
+            self.column("t1", n1, k1, p1, connect=True, left=clkpad),
+            self.column("sd2", clki_n, clki_p, left=clkbpad),
+        )
+        return self.constraints(
+            activecolumns=columns,
+            polyrows=(self.multipolyrow(name="rows", rows=(
+                self.polyrow(name="clkrow", elements=(clkpad, k0)),
+                self.polyrow(name="clkbrow", elements=(clkbpad, k1)),
+            )),),
+            m1rows=(),
+            m1columns=(
+                self.m1column(name="clkb_out", elements=(clkb_n, clkb_p)).multim1column,
+                clkcolumn, clkbcolumn,
+                self.m1column(name="clki_out", elements=(clki_n, clki_p)).multim1column,
+            ),
+        )

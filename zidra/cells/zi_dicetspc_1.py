@@ -14,18 +14,21 @@ FUNCTION = {}
 PARTS = (
     ("na", parts.Latch, {"nets": {"node": "na", "ngate": "nb", "pgate": "nd"}, "fingers": 2, "size": "max"}),
     ("nb", parts.Latch, {"nets": {"node": "nb", "ngate": "nc", "pgate": "na"}, "fingers": 1, "size": "min"}),
-    ("stage3", parts.Stage3, {}),
+    ("stage3", parts.Stage3, {"nets": {"clk": "clki"}}),
     ("eq_b", parts.Equaliser, {"nets": {"node": "nb"}}),
-    ("stage1", parts.Stage1, {}),
-    ("stage2", parts.Stage2, {}),
+    ("buffer", parts.ClockBuffer, {}),
+    ("stage1", parts.Stage1, {"nets": {"clk": "clki"}}),
+    ("stage2", parts.Stage2, {"nets": {"clk": "clki"}}),
     ("celem", parts.CElement, {}),
     ("eq_d", parts.Equaliser, {"nets": {"node": "nd"}}),
     ("nd", parts.Latch, {"nets": {"node": "nd", "ngate": "na", "pgate": "nc"}, "fingers": 1, "size": "min"}),
     ("nc", parts.Latch, {"nets": {"node": "nc", "ngate": "nd", "pgate": "nb"}, "fingers": 2, "size": "max"}),
 )
+# na is mirrored so that its gate pads face inward and the wiring keeps clear of the left side
+MIRRORED = {"na"}
 RENAME = {"d": "D", "clk": "CLK", "q": "Q", "vdd": "VDD", "vss": "VSS"}
 # the pad columns that stay whole as the cell's pins; every other pad column is cut back to its pad
-PIN_COLUMNS = {("stage1", "D"), ("stage2", "CLK")}
+PIN_COLUMNS = {("stage1", "D"), ("buffer", "CLK")}
 LABELLED = ("na", "nb", "nc", "nd", "ne")
 
 # kit layers
@@ -80,13 +83,12 @@ def layout(factory) -> db.Layout:
     dbu = result.dbu
     nets: dict[str, Net] = {}
     pins: dict[str, db.Region] = {}
-    # a fill site at each end keeps the wiring away from the cells that abut
-    x = place_fill(factory, result, top, 0)
+    x = 0
 
     for part, cls, args in PARTS:
         cell = factory.getcreate_cell(name=f"zi_dicetspc_1_{part}", cell_class=cls, **args)
         width = round(cell.layout.boundary.right/dbu)
-        shift = db.Trans(x, 0)
+        shift = db.Trans(db.Trans.M90, x + width, 0) if part in MIRRORED else db.Trans(x, 0)
 
         # devices and frame; Metal1 comes from the nets below
         drawn = export2db(cell, gds_layers=ihp.gds_layers, textgds_layers=ihp.textgds_layers,
@@ -121,10 +123,9 @@ def layout(factory) -> db.Layout:
                 nets.setdefault(name, Net(name)).points.append(Point(name, polygon.bbox()))
         x += width
 
-    x = place_fill(factory, result, top, x)
     height = round(template.ROW_HEIGHT/dbu)
     top.shapes(result.layer(*BOUNDARY)).insert(db.Box(0, 0, x, height))
-    route(result, top, [net for net in nets.values() if len(net.points) > 1])
+    route(result, top, [net for net in nets.values() if len(net.points) > 1], x)
 
     # pins and labels
     pins["VSS"] = db.Region(db.Box(0, 0, x, round(template.VSS_RAIL_WIDTH/dbu)))
@@ -145,20 +146,6 @@ def layout(factory) -> db.Layout:
     top.shapes(result.layer(*METAL1)).clear()
     top.shapes(result.layer(*METAL1)).insert(merged)
     return result
-
-
-def place_fill(factory, result: db.Layout, top: db.Cell, x: int) -> int:
-    cell = factory.getcreate_cell(name="zi_dicetspc_1_end", cell_class=template.Fill, width=1)
-    drawn = export2db(cell, gds_layers=ihp.gds_layers, textgds_layers=ihp.textgds_layers,
-                      add_pin_label=False, merge=True)
-    source = drawn.cell(cell.name)
-    for index in drawn.layer_indexes():
-        info = drawn.get_info(index)
-        if info.datatype in (2, 25):
-            continue
-        region = db.Region(source.begin_shapes_rec(index)).transformed(db.Trans(x, 0))
-        top.shapes(result.layer(info.layer, info.datatype)).insert(region)
-    return x + round(cell.layout.boundary.right/result.dbu)
 
 
 def pad_only(box: db.Box, contacts: db.Region, poly: db.Region, dbu: float) -> db.Box:
@@ -187,11 +174,12 @@ def spread(nets: list[Net], pitch: int, most: int, pad_height: int, grid: int) -
             right.x += shift
 
 
-def route(result: db.Layout, top: db.Cell, nets: list[Net], budget: int = 200000) -> None:
+def route(result: db.Layout, top: db.Cell, nets: list[Net], width: int, budget: int = 200000) -> None:
     """Each net gets one Metal3 track and each of its points a Via1 and a Metal2 drop to it.
 
     Tracks are searched depth first, nets with the longest span first, and the
-    search gives up after a fixed number of trials.
+    search gives up after a fixed number of trials. The wiring keeps half a
+    metal space inside the cell's sides, so that two cells can abut.
     """
     dbu = result.dbu
     um = lambda value: round(value/dbu)
@@ -250,6 +238,8 @@ def route(result: db.Layout, top: db.Cell, nets: list[Net], budget: int = 200000
         y_track = track_y(track, dbu)
         left = min(point.x for point in net.points) - metal_end
         right = max(point.x for point in net.points) + metal_end
+        if left < space//2 or right > width - space//2:
+            return None
         segment = db.Box(left, y_track - metal_half, right, y_track + metal_half)
         for other_track, other_segment, _ in placed.values():
             if other_track == track and segment.enlarged(space - 1, space - 1).overlaps(other_segment):

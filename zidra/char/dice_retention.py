@@ -1,5 +1,6 @@
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from zidra.char import netlist, signoff_bench, spice
@@ -17,10 +18,11 @@ CEILING = 1000e-6
 
 # the coarse run only finds the loss; the fine run measures it with the step tied to the held time.
 # the held time reads 4 % short with the step at 1 % of it and 0.6 % short at 0.1 %
-COARSE_POINTS = 2000
+COARSE_POINTS = 1000
 FINE_POINTS = 8000
 FINE_SPAN = 2
 FINE_TRIES = 3
+RETRY_POINTS = 1.01
 
 # stored value and D after the edge; D may change once CLK is high, and either level can be the worse
 CASES = {f"q{stored}_d{data}": (stored, data) for stored in (0, 1) for data in (0, 1)}
@@ -152,13 +154,34 @@ def notes(held: dict[str, float]) -> list[str]:
             for case in CASES if held[case] >= CEILING]
 
 
+def run_case(header: str, probe: netlist.Subckt, vdd: float, folder: Path, case: str, stop: float,
+             points: int) -> Path:
+    """The case's run folder. ngspice can stop with 'timestep too small' at the moment the latch
+    flips for one particular step, so such a run is repeated once with a step 1 % shorter."""
+    def job(count: int) -> spice.Job:
+        return spice.Job(case, deck(header, probe, vdd, case, stop, count), ["q_end"])
+
+    try:
+        spice.run(job(points), folder/case)
+        return folder/case
+    except spice.SpiceError:
+        output = folder/case/f"{case}.out"
+        if not output.is_file() or "timestep too small" not in output.read_text().lower():
+            raise
+    retry = folder/f"{case}_retry"
+    spice.run(job(round(points*RETRY_POINTS)), retry)
+    return retry
+
+
 def simulate(header: str, probe: netlist.Subckt, vdd: float, folder: Path,
              stops: dict[str, float], points: int) -> dict[str, float | None]:
-    jobs = [spice.Job(case, deck(header, probe, vdd, case, stop, points), ["q_end"]) for case, stop in stops.items()]
-    spice.run_all(jobs, folder)
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        futures = {case: pool.submit(run_case, header, probe, vdd, folder, case, stop, points)
+                   for case, stop in stops.items()}
+        folders = {case: future.result() for case, future in futures.items()}
     lost = {}
     for case, stop in stops.items():
-        wave = read_wave(folder/case/"wave.txt", stop)
+        wave = read_wave(folders[case]/"wave.txt", stop)
         check_capture(wave, case, vdd)
         lost[case] = lost_at(wave, case, vdd)
     return lost

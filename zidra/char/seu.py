@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 CELL = "zi_dicetspc_1"
 NETLIST = ROOT/"build"/"extracted"/f"{CELL}.spice"
 PORTS = ("D", "CLK", "Q", "VDD", "VSS")
-INNER = ("na", "nb", "nc", "nd", "ne", "x", "y")
+INNER = ("na", "nb", "nc", "nd", "ne", "x", "y", "clkb", "clki")
 JUDGED = ("na", "nb", "nc", "nd", "q")
 CORNERS = ("tt", "ss", "ff")
 PROCESSES = 4
@@ -47,10 +47,16 @@ class Case:
     stored: int
     clk: int
     limit: str | None
+    data: int | None = None
+
+    def __post_init__(self):
+        if self.data is None:
+            object.__setattr__(self, "data", self.stored)
 
     @property
     def name(self) -> str:
-        return f"{'_'.join(self.nodes)}_q{self.stored}_clk{self.clk}"
+        data = f"_d{self.data}" if self.data != self.stored else ""
+        return f"{'_'.join(self.nodes)}_q{self.stored}{data}_clk{self.clk}"
 
 
 def cases() -> list[Case]:
@@ -64,18 +70,28 @@ def cases() -> list[Case]:
             found.append(Case((node,), stored, 1, None))
     for nodes in (("nb", "ne"), ("ne", "nd")):
         found.append(Case(nodes, 0, 0, "shared"))
+
+    # clock buffer, D at the other value
+    for node in ("clkb", "clki"):
+        for stored in (0, 1):
+            found.append(Case((node,), stored, 0, None, 1 - stored))
     return found
 
 
-def levels(stored: int, clk: int) -> dict[str, int]:
-    """Logic level of every inner node and Q with the value stored and D held at it."""
-    found = {"na": stored, "nb": 1 - stored, "nc": stored, "nd": 1 - stored, "ne": 1 - stored, "q": stored}
+def levels(stored: int, clk: int, data: int | None = None) -> dict[str, int]:
+    """Logic level of every inner node and Q with the value stored and D at data, by default the stored value."""
+    data = stored if data is None else data
+    if clk and data != stored:
+        # after the edge x or y floats, so its level depends on when D moved
+        raise SeuError(f"with CLK high, D is held at the stored value {stored}")
+    found = {"na": stored, "nb": 1 - stored, "nc": stored, "nd": 1 - stored, "ne": 1 - stored, "q": stored,
+             "clkb": 1 - clk, "clki": clk}
     if clk:
         # stage 1 and 2 evaluate: x is the complement of D, y follows D
-        found |= {"x": 1 - stored, "y": stored}
+        found |= {"x": 1 - data, "y": data}
     else:
         # precharge: x is the complement of D, y is high
-        found |= {"x": 1 - stored, "y": 1}
+        found |= {"x": 1 - data, "y": 1}
     return found
 
 
@@ -190,10 +206,10 @@ def deck(header: str, cell: netlist.Subckt, vdd: float, trials: dict[str, tuple[
     inner = cell.ports[len(PORTS):]
     lines, initial, measures = [], [], []
     for label, (case, charge) in trials.items():
-        level = levels(case.stored, case.clk)
+        level = levels(case.stored, case.clk, case.data)
         nets = " ".join(f"{label}_{node}" for node in inner)
         lines += [f"vclk_{label} {label}_clk 0 {vdd*case.clk:g}",
-                  f"vd_{label} {label}_d 0 {vdd*case.stored:g}",
+                  f"vd_{label} {label}_d 0 {vdd*case.data:g}",
                   f"x{label} {label}_d {label}_clk {label}_q vdd 0 {nets} {cell.name}"]
         if charge > 0:
             for node in case.nodes:
@@ -226,7 +242,7 @@ def end_state(values: dict[str, float], label: str, case: Case, charge_fc: float
         taken = abs(values[f"{label}_charge_{node}"])*1e15
         if abs(taken - charge_fc) > CHARGE_TOLERANCE*charge_fc:
             return f"{taken:.2f} fC reached {node}, not {charge_fc:g} fC within {CHARGE_TOLERANCE:.0%}"
-    level = levels(case.stored, case.clk)
+    level = levels(case.stored, case.clk, case.data)
     # a latch left between the rails after the settling time is counted as upset
     held = all(abs(values[f"{label}_{node}_end"] - level[node]*vdd) <= RAIL*vdd for node in JUDGED)
     return "held" if held else "upset"
@@ -250,7 +266,8 @@ class Runner:
     def one(self, case: Case, charge: float) -> str:
         name = f"{case.name}_q{charge:g}fC"
         trials = {"s": (case, charge)}
-        title = f"{', '.join(case.nodes)} struck with {charge:g} fC, {case.stored} stored, CLK {'high' if case.clk else 'low'}"
+        title = (f"{', '.join(case.nodes)} struck with {charge:g} fC, {case.stored} stored, D {case.data}, "
+                 f"CLK {'high' if case.clk else 'low'}")
         start = time.monotonic()
         try:
             values = spice.run(spice.Job(name, deck(self.header, self.cell, self.vdd, trials, title),
@@ -291,8 +308,8 @@ def figure(outcome: Outcome):
 
 def case_line(case: Case, outcome: Outcome, corner: str, seconds: float, runs: int) -> dict:
     return {
-        "result": "case", "case": case.name, "nodes": list(case.nodes), "stored": case.stored, "clk": case.clk,
-        "limit": case.limit, "corner": corner, "qcrit_fc": figure(outcome),
+        "result": "case", "case": case.name, "nodes": list(case.nodes), "stored": case.stored, "d": case.data,
+        "clk": case.clk, "limit": case.limit, "corner": corner, "qcrit_fc": figure(outcome),
         "bracket_fc": [outcome.low_fc, outcome.high_fc], "steps": outcome.steps,
         "above_ceiling": outcome.above_ceiling, "failed": bool(outcome.error), "reason": outcome.error,
         "transients": runs, "wall_time_s": round(seconds, 1),
@@ -370,8 +387,10 @@ def study(run: str, out: Path, netlist_path: Path, corner_names, processes: int 
         "rise_ps": RISE*1e12, "fall_ps": FALL*1e12, "strike_ns": STRIKE*1e9,
         "judged_ns_after_strike": SETTLE*1e9, "max_step_ps": MAX_STEP*1e12, "ceiling_fc": CEILING_FC,
         "steps": STEPS, "upset_when": f"na, nb, nc, nd or Q more than {RAIL:.0%} of VDD from its stored level",
-        "direction": "a high node loses the charge, a low node gains it; ne is high with 0 stored",
-        "d": "held at the stored value", "charge_tolerance": CHARGE_TOLERANCE,
+        "direction": "a high node loses the charge, a low node gains it; ne is high with 0 stored, "
+                     "clkb high and clki low with CLK low",
+        "d": "held at the stored value, except in the clkb and clki cases, where it is at the other value",
+        "charge_tolerance": CHARGE_TOLERANCE,
     })
     return [{"run": run, **line, "netlist_sha1": sha1} for line in lines]
 

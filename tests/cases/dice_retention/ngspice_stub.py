@@ -9,6 +9,12 @@ vdd = float(re.search(r"^vvdd vdd 0 (\S+)", deck, re.M).group(1))
 stop = float(re.search(r"^\.tran \S+ (\S+)", deck, re.M).group(1))
 stored = int(case[1])
 
+# ngspice's stop on a step it cannot shrink further, in the first run of a case or in every run
+timestep = os.environ.get("STUB_TIMESTEP", "")
+if timestep == "always" or (timestep == "first" and not Path.cwd().name.endswith("_retry")):
+    print("doAnalyses: TRAN:  Timestep too small; time = 1.34241e-05, timestep = 3.7492e-21: trouble with node \"nb\"")
+    sys.exit(1)
+
 if "STUB_OUTPUT" in os.environ:
     print(Path(os.environ["STUB_OUTPUT"]).read_text(), end="")
     sys.exit(0)

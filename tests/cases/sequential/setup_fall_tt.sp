@@ -13,7 +13,7 @@ cload q 0 2f
 
 .control
 * lead is the time from D at 50% to CLK at 50%, in ps; the first run is the unhurried delay
-foreach lead 1200 320 315 310 305 300 295 290 285 280 275 270 265 260 255 250 245 240 235 230 225 220 215 210 205 200
+foreach lead 1200 90 85 80 75 70 65 60 55 50 45 40 35 30 25 20 15
   let start = 4.016667e-9 - $lead*1e-12 - 250e-12
   let stop = start + 500e-12
   alter @vd[pwl] = [ 0 3.3 $&start 3.3 $&stop 0 ]
