@@ -253,8 +253,9 @@ Three choices differ from the combinational cells.
   capture of 1 the next fall costs 23 fJ more at tt than after a quiet rise,
   and no pin or state of the Liberty shows which one came before.
 
-``make lib`` took 4 min 50 s on two cores (``taskset -c 0,1``) with the
-flip-flop, against 7.6 s for the combinational cells alone.
+``make lib`` took 584 s on two cores (``taskset -c 2,3``, run ci-2c-11),
+most of it the flip-flop's constraint searches, against 7.6 s for the
+combinational cells alone (run ci-2c-1).
 
 The flip-flop's figures are measured a second time in
 ``tests/test_char_sequential.py``. A hand-written deck

@@ -232,3 +232,101 @@ puf_mc about 300 s).
      - 24
 
 The whole run is 28 minutes of the 45-minute goal.
+
+Run ci-2c-11 ran ``.ci/run`` whole on a fresh clone of commit 3eb5074,
+which adds the clock buffer of zi_dicetspc_1 and the bench dice_clk_fall
+(ten cases in one transient at each of nine corners). It took 1785 s on
+cores 0 and 1 and ended SIGNOFF OPEN with the 'tool:' rows of zi_puf_1 and
+the rows dice_clk_high_retention and dice_qcrit_clk_high open, and the
+agreement check passed. The make targets were timed one after another on
+cores 2 and 3 at the same time, on a second fresh clone.
+
+.. list-table:: Steps in run ci-2c-11 (cores 2 and 3)
+   :header-rows: 1
+
+   * - Step
+     - Target
+     - Time (s)
+   * - venv with the pinned packages
+     - ``make venv``
+     - 42.7
+   * - layouts
+     - ``make gds``
+     - 4.5
+   * - extraction
+     - ``make extract``
+     - 2.3
+   * - LEF
+     - ``make lef``
+     - 2.6
+   * - characterisation and Liberty, three corners
+     - ``make lib``
+     - 584.2
+   * - Verilog
+     - ``make verilog``
+     - 3.7
+   * - pytest, 1074 tests
+     - ``make pytest``
+     - 100.6
+   * - routed block
+     - ``make block``
+     - 55.6
+   * - ``signoff run signoff/zidra.toml``
+     - ``make signoff``
+     - 982.7
+   * - agreement check
+     - ``make agreement``
+     - 0.1
+
+.. list-table:: Signoff checks in run ci-2c-11 (cores 0 and 1)
+   :header-rows: 1
+
+   * - Check
+     - Time (s)
+   * - spec (13 rows)
+     - 844
+   * - logic
+     - 200
+   * - arcs
+     - 195
+   * - faults (five patched copies)
+     - 143
+   * - routed
+     - 49
+   * - abutment
+     - 42
+   * - drc
+     - 30
+
+The clock buffer makes the key cell's constraint searches longer, because
+their transients scale with the clock-to-Q delay, which grew by about
+60 %, and ``make lib`` took 584 s against 290 s in run ci-2c-6. The bench
+dice_clk_fall adds 26 s on two cores (43 s of processor time, ``signoff
+sim``). Three savings were made with the change, each measured on two
+cores with the same figures as before:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Saving
+     - Before (s)
+     - After (s)
+   * - dice_retention's coarse run at 1 us steps instead of 0.5 us
+       (processor time of both corners; held_us within 0.01 %)
+     - 36
+     - 25
+   * - the setup sweep deck of ``tests/test_char_sequential.py`` narrowed
+       to 17 runs around the new setup value
+     - 28
+     - 15
+   * - dice_mc with a 20 ps longest step outside the strike on nb
+       (200 samples, ``signoff sim``, run dice-bench-r2; every sample
+       written and recovered as before)
+     - 460
+     - 366
+
+The three savings come to about 120 s on two cores, against about 320 s
+added by the bench and the longer constraint searches, so the change does
+not pay for the characterisation's growth. The whole run is 30 minutes of
+the 45-minute goal, and the constraint searches are the first place to look
+for a further saving.

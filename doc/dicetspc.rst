@@ -556,15 +556,18 @@ further.
    * - recovers from every 100 fC strike on na to nd and ne, CLK low, both
        values
      - 200 of 200
-     - 200 of 200 (nb's least level during its strike 2.015 V to 2.045 V,
-       sigma 5.8 mV)
+     - 200 of 200 (nb's least level during its strike 2.010 V to 2.040 V,
+       sigma 5.7 mV, run dice-bench-r2)
 
 Each sample is one transient in both methods: writes, then the five
 strikes on the stored 1, then a write of 0 and the five strikes on the
 stored 0, spaced so that each is judged before the next. The own runner
 takes 147.6 ns a sample (1495 s for 200 samples on three processes in run
-dice-mc-r2, with other runs sharing the machine), the bench 58 ns (424 s
-on two cores in run dice-bench-r1). The recovery yield carries little
+dice-mc-r2, with other runs sharing the machine), the bench 58 ns (366 s
+on two cores in run dice-bench-r2, ``signoff sim`` of this tree). The
+bench lets ngspice's step grow to 20 ps, except from 8.5 ns to 12.5 ns,
+where the corners of a spare PWL source hold it at 10 ps so that the least
+level of nb is sampled finely. The recovery yield carries little
 margin information, since the least single-node critical charge is 3.8
 times the 100 fC test strike. dice_write_all and dice_recover_yield pass.
 
