@@ -8,8 +8,8 @@ import numpy as np
 from liberty.types import Group
 
 from zidra.char import liberty, netlist, signoff_bench, spice
-from zidra.char.bench import RAMP_PER_SLEW
 from zidra.char.dice_retention import levels, probe_cell
+from zidra.char.sequential import ramp
 
 CELL = "zi_dicetspc_1"
 NODES = ("q", "na", "nb", "nc", "nd")
@@ -157,10 +157,6 @@ class Case:
     @property
     def name(self) -> str:
         return f"q{self.stored}_s{self.index}"
-
-
-def ramp(slew: float) -> float:
-    return slew*RAMP_PER_SLEW
 
 
 def move_delay(hold: float) -> float:
