@@ -17,6 +17,8 @@ EDGES = ("rise", "fall")
 # time no later than 10% past the table's own clock-to-Q delay at that clock slew and 2 fF
 PUSHOUT = 0.10
 CAPTURED_SHARE = 0.1
+# and with CLK high after a 1, x no higher than this share of VDD
+FLOATING_SHARE = 0.05
 # watch past the limit, in clock-to-Q delays
 WATCH = 1.0
 
@@ -91,6 +93,31 @@ def nodes(state: State) -> dict[str, int]:
         levels["x"] = 1 - state.data
         levels["y"] = 1
     return levels
+
+
+def settled_levels(captured: int, clock: int) -> dict[str, int]:
+    """Inner nodes that a good capture leaves at these levels (see unsettled)."""
+    levels = {node: level if captured else 1 - level for node, level in LATCH.items()}
+    if clock and captured:
+        levels["x"] = 0
+    return levels
+
+
+def unsettled(volts: dict[str, float], captured: int, clock: int, vdd: float) -> list[str]:
+    """Nodes of settled_levels that a capture left too far from their levels."""
+    found = []
+    for node, level in settled_levels(captured, clock).items():
+        if node == "x":
+            # y floats high while CLK is high, and x left a few tenths of a volt up lets M5 drain it
+            # until the latch turns over: at ss with x at 0.29 V, y falls 55 mV/us, against 5 mV/us
+            # with x at 0.13 V, and CLK-high retention asks for 40 us. The data edge pulls a floating
+            # x below ground, which does no harm. A low y after a 0 has nothing to drive it up
+            wrong = volts[node] > FLOATING_SHARE*vdd
+        else:
+            wrong = abs(volts[node] - level*vdd) > CAPTURED_SHARE*vdd
+        if wrong:
+            found.append(node)
+    return found
 
 
 def ramp(slew: float) -> float:
