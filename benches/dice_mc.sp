@@ -12,7 +12,7 @@ vclk clk 0 pwl(0 0 22n 0 {22n+slew} {vdd} 24n {vdd} {24n+slew} 0
 vd d 0 pwl(0 0 21n 0 {21n+slew} {vdd} 47n {vdd} {47n+slew} 0 52.5n 0 {52.5n+slew} {vdd})
 xdut d clk q vdd vss zi_dicetspc_1
 
-* the step may grow to 20 ps, but while nb is struck, where nb_least_v is read, the
+* the step may grow to 40 ps, but while nb is struck, where nb_least_v is read, the
 * corners of this source hold it at 10 ps
 vpace pace 0 pwl(0 0
 + 8.50n 0 8.51n 1 8.52n 0 8.53n 1 8.54n 0 8.55n 1 8.56n 0 8.57n 1 8.58n 0 8.59n 1 8.60n 0 8.61n 1 8.62n 0 8.63n 1 8.64n 0 8.65n 1
@@ -59,7 +59,8 @@ ie1 xdut.ne 0 exp(0 {peak} 42.9n {rise} 42.9n {fall})
 .ic v(xdut.na)=0 v(xdut.nb)={vdd} v(xdut.nc)=0 v(xdut.nd)={vdd}
 
 .control
-tran 1p 58n 0 20p
+* stops past 58 ns, because the last point can fall short of the stop and wrote_1_again is read there
+tran 1p 58.1n 0 40p
 
 * every latch node and q on the side of its stored value
 let half = v(vdd)[0] / 2

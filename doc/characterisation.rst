@@ -180,23 +180,35 @@ function is "IQ".
        power per CLK rise with D and Q steady at 0 and at 1, and one mean
        figure per CLK fall
 
-A capture counts as good when Q ends within 10 % of VDD of the right level
-and its last 50 % crossing comes no later than 10 % past the table's own
-clock-to-Q delay for the same clock slew and 2 fF. Setup, hold and each
-pulse width are the least separation that still gives a good capture,
-found by bisection in at most 8 steps on transients of at most 40 ns, and
-the table takes the passing end of the last bracket. A bisection that would
-need more steps stops the run. Most points start from a neighbouring
-point's result with fewer steps, and all the searches of one table run in
-one ngspice process driven through its pipe. Setup and hold are negative
-where the data edge may come after the clock edge.
+A capture counts as good when Q's last 50 % crossing comes no later than
+10 % past the table's own clock-to-Q delay for the same clock slew and 2 fF,
+and the transient, which ends one such delay after that limit, leaves the
+cell settled: Q and the latch nodes na, nb, nc and nd within 10 % of VDD of
+their levels and, after a capture of 1 with CLK high, node x no higher than
+5 % of VDD. The last condition is needed because y floats while CLK is high.
+A data edge just after the clock edge can leave x a few tenths of a volt up,
+and M5 then drains y until the latch turns over, up to microseconds later.
+At tt with D and CLK slews of 300 ps, a hold of 50 ps left x at 0.59 V and Q
+fell about 90 ns after the edge (scratch run x-tail-r1). At ss, x at 0.29 V
+let y fall by 55 mV/us and x at 0.13 V by 5 mV/us (run x-tail-r2), and
+CLK-high retention asks for 40 us. With these end conditions the tables stay
+the same when each transient is lengthened by 8 ns with CLK high at the same
+time step: all eight searches at tt and the hold of D falling at ss and ff
+were run so (scratch run settle-r1), at about 1.5 times the processor time.
+Setup, hold and each pulse width are the least separation that still gives a
+good capture, found by bisection in at most 8 steps on transients of at most
+40 ns, and the table takes the passing end of the last bracket. A bisection
+that would need more steps stops the run. Most points start from a
+neighbouring point's result with fewer steps, and all the searches of one
+table run in one ngspice process driven through its pipe. Setup and hold are
+negative where the data edge may come after the clock edge.
 
 signoff's arcs check simulates each constraint again at one grid point. It
 requires the cell to work at the table value plus the larger of 5 %, 2 ps
 and 3 % of C-Q, and to be disturbed at the table value less the larger of
 30 %, 10 % of C-Q, 5 % of the ramp and 2 ps, where disturbed means a wrong
 value, a larger glitch, or more than 1 % of push-out. With the criterion
-above, every constraint of the three corners passed in run dice-buffer-r1.
+above, every constraint of the three corners passed in run setuphold-r1.
 The points it tested at tt were:
 
 .. list-table:: Constraints tested by signoff at tt (ps)
@@ -224,9 +236,9 @@ The points it tested at tt were:
      - 378.0
    * - hold, D falling
      - CLK 300, D 20
-     - 93.4
-     - 117.7
-     - 12.5
+     - 130.5
+     - 154.7
+     - 49.6
    * - CLK high pulse
      - CLK 20
      - 774.6
@@ -237,6 +249,16 @@ The points it tested at tt were:
      - 470.4
      - 494.6
      - 329.3
+
+The project's bench dice_setuphold (``zidra/char/dice_setuphold.py``, row
+dice_setuphold_captures) tests every point of the setup and hold tables at
+tt, ss and ff. Each of the 36 points of a corner is one transient on the
+extracted netlist: a clocked write of the other value, CLK low for 2 ns, D
+moved at the table value plus the same allowance as the arcs check, and CLK
+held high for 8 ns after the capturing edge. A point fails if Q crosses back
+after the push-out limit or the cell is not settled at the end by the
+conditions above. In run setuphold-r1 no point failed at any of the three
+corners.
 
 Three choices differ from the combinational cells.
 

@@ -449,3 +449,9 @@ Findings on the built cells
      - a local clock buffer clocks the TSPC stages, the equaliser stays on
        CLK
      - bench dice_clk_fall, 3.5 ns at all nine corners (run dice-buffer-r1)
+   * - I35
+     - D falling just after the clock edge left x partly up, and M5 drained
+       y after the characteriser's window closed
+     - high
+     - captures also judged on the latch and x settled
+     - row dice_setuphold_captures, no failing point (run setuphold-r1)

@@ -549,7 +549,7 @@ further.
 
    * - Figure
      - Own runner, run dice-mc-r2
-     - Bench dice_mc, signoff, run dice-buffer-r1
+     - Bench dice_mc, ``signoff sim``, run dice-bench-r3
    * - writes of 0 and 1 land
      - 200 of 200
      - 200 of 200
@@ -557,19 +557,21 @@ further.
        values
      - 200 of 200
      - 200 of 200 (nb's least level during its strike 2.010 V to 2.040 V,
-       sigma 5.7 mV, run dice-bench-r2)
+       sigma 5.7 mV)
 
-Each sample is one transient in both methods: writes, then the five
-strikes on the stored 1, then a write of 0 and the five strikes on the
-stored 0, spaced so that each is judged before the next. The own runner
-takes 147.6 ns a sample (1495 s for 200 samples on three processes in run
-dice-mc-r2, with other runs sharing the machine), the bench 58 ns (366 s
-on two cores in run dice-bench-r2, ``signoff sim`` of this tree). The
-bench lets ngspice's step grow to 20 ps, except from 8.5 ns to 12.5 ns,
-where the corners of a spare PWL source hold it at 10 ps so that the least
-level of nb is sampled finely. The recovery yield carries little
-margin information, since the least single-node critical charge is 3.8
-times the 100 fC test strike. dice_write_all and dice_recover_yield pass.
+Each sample is one transient in both methods: writes, then the five strikes
+on the stored 1, then a write of 0 and the five strikes on the stored 0,
+spaced so that each is judged before the next. The own runner takes 147.6 ns
+a sample (1495 s for 200 samples on three processes in run dice-mc-r2, with
+other runs sharing the machine), the bench 58 ns. The bench lets ngspice's
+step grow to 40 ps, except from 8.5 ns to 12.5 ns, where the corners of a
+spare PWL source hold it at 10 ps so that the least level of nb is sampled
+finely. Its 200 samples took 562 s of processor time in run dice-bench-r3
+(``signoff sim``, six cores), against 747 s with a 20 ps step, with the same
+outcomes and the same least level of nb in every sample. The recovery yield
+carries little margin information, since the least single-node critical
+charge is 3.8 times the 100 fC test strike. dice_write_all and
+dice_recover_yield pass.
 
 
 Layout
@@ -675,7 +677,7 @@ extracted netlist with 0.3646 V at ss, the least of its seven corners, in
 run dice-buffer-r1 (signoff on the working tree of this layout). Its
 Liberty, with clock-to-Q, setup, hold and pulse-width tables, is described
 in the Zidra characterisation document (Flip-flops), and signoff's liberty
-and arcs checks pass on it at tt, ss and ff in the same run.
+and arcs checks pass on it at tt, ss and ff in run setuphold-r1.
 
 
 Node spacing

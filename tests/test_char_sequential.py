@@ -132,11 +132,76 @@ def test_stage_nodes_hold_the_last_capture_while_clk_is_high():
     assert sequential.nodes(sequential.State(1, 0, 0)) == {"na": 0, "nb": 1, "nc": 0, "nd": 1, "x": 1, "y": 0}
 
 
+def settled_values(check: sequential.Check, vdd: float = 3.3, **volts: float) -> dict[str, float]:
+    levels = sequential.settled_levels(check.captured, check.clock_after)
+    values = {f"n{node}0": level*vdd for node, level in levels.items()}
+    return values | {f"n{node}0": value for node, value in volts.items()}
+
+
 @pytest.mark.parametrize("window, end, expected", [(3.0, 3.29, True), (1.5, 3.29, False), (3.0, 2.9, False)])
 def test_capture_needs_q_past_half_after_the_limit_and_at_its_rail(window, end, expected):
     check = sequential.Check("setup", "rise", 1)
+    values = settled_values(check) | {"w0": window, "e0": end}
 
-    assert sequential.captures({"w0": window, "e0": end}, check, 0, 3.3) is expected
+    assert sequential.captures(values, check, 0, 3.3) is expected
+
+
+@pytest.mark.parametrize("captured, clock, levels", [
+    (1, 1, {"na": 1, "nb": 0, "nc": 1, "nd": 0, "x": 0}),
+    (0, 1, {"na": 0, "nb": 1, "nc": 0, "nd": 1}),
+    (1, 0, {"na": 1, "nb": 0, "nc": 1, "nd": 0}),
+    (0, 0, {"na": 0, "nb": 1, "nc": 0, "nd": 1}),
+])
+def test_settled_nodes_are_the_latch_and_after_a_1_with_clk_high_x(captured, clock, levels):
+    assert sequential.settled_levels(captured, clock) == levels
+
+
+@pytest.mark.parametrize("check, clock", [
+    (sequential.Check("setup", "fall", 0), 1), (sequential.Check("hold", "fall", 1), 1),
+    (sequential.Check("pulse", "rise", 1), 0), (sequential.Check("pulse", "fall", 0), 1),
+])
+def test_only_the_high_pulse_ends_with_clk_low(check, clock):
+    assert check.clock_after == clock
+
+
+@pytest.mark.parametrize("check", [sequential.Check("hold", "fall", 1), sequential.Check("hold", "rise", 0),
+                                   sequential.Check("pulse", "rise", 0)], ids=lambda check: check.name)
+@pytest.mark.parametrize("margin, expected", [(-0.001, True), (0.001, False)], ids=["inside", "past"])
+def test_each_settled_node_is_judged_at_its_share_of_vdd(check, margin, expected):
+    levels = sequential.settled_levels(check.captured, check.clock_after)
+    for node, level in levels.items():
+        share = (sequential.FLOATING_SHARE if node == "x" else sequential.CAPTURED_SHARE) + margin
+        volts = 3.3*(1 - share) if level else 3.3*share
+        values = settled_values(check, **{node: volts}) | {"w0": 3.3*check.captured, "e0": 3.3*check.captured}
+        assert sequential.captures(values, check, 0, 3.3) is expected, node
+
+
+def test_x_below_ground_is_settled():
+    volts = {name: level*3.3 for name, level in sequential.settled_levels(1, 1).items()} | {"x": -0.4}
+    assert sequential.unsettled(volts, 1, 1, 3.3) == []
+    assert sequential.unsettled(volts | {"x": 0.17}, 1, 1, 3.3) == ["x"]
+
+
+def test_capture_with_a_settled_node_missing_fails():
+    check = sequential.Check("hold", "fall", 1)
+    values = settled_values(check) | {"w0": 3.3, "e0": 3.3}
+    del values["nx0"]
+
+    with pytest.raises(KeyError):
+        sequential.captures(values, check, 0, 3.3)
+
+
+@pytest.mark.parametrize("check", [sequential.Check("hold", "fall", 1), sequential.Check("pulse", "fall", 0),
+                                   sequential.Check("pulse", "rise", 1)], ids=lambda check: check.name)
+def test_trial_watches_past_the_limit_and_reads_the_settled_nodes(check):
+    run = sequential.trial_run(flop(), CORNER, check, 1e-10, 2e-11, 3e-10, 5e-10, 2e-15)
+    limit = run.start + 1.1*5e-10
+    last = max(middle + sequential.ramp(slew)/2 for middle, slew in run.data + run.clock)
+
+    assert run.final == pytest.approx(max(limit, last) + 5e-10, abs=1e-15)
+    assert {name for name in run.measures if name.startswith("n")} == {
+        f"n{node}" for node in sequential.settled_levels(check.captured, check.clock_after)}
+    assert f"at={run.final:.6e}" in run.measures["nna"]
 
 
 def test_transient_longer_than_allowed_is_refused():
@@ -151,6 +216,7 @@ def test_transient_longer_than_allowed_is_refused():
 @pytest.mark.parametrize("text, message", [
     ("zidra: w0 = fast\nzidra: e0 = 3.3\n", "not a number"),
     ("zidra: w0 = 3.3\n", "no value for e0"),
+    ("zidra: w0 = 3.3\nzidra: e0 = 3.3\n", "no value for nna0"),
     ("", "ended before it finished step 1"),
 ])
 def test_search_fails_on_garbled_or_missing_ngspice_output(tmp_path, monkeypatch, text, message):

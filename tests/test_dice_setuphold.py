@@ -303,6 +303,10 @@ def test_q_is_watched_from_past_the_clk_to_q_delay_to_8_ns_after_the_clock():
 def bench_env(monkeypatch, tmp_path, corner="tt"):
     signoff_bench_env(monkeypatch, tmp_path, "tt", CDL)
     monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    library = tmp_path/"lib"
+    library.mkdir()
+    (library/"zidra_tt_3p30V_25C.lib").write_text(FLOP.read_text())
+    monkeypatch.setattr(dice_setuphold, "LIBRARY", library)
     put_stub_on_path(tmp_path, monkeypatch, "ngspice", CASES/"ngspice_stub.py")
 
 
@@ -374,7 +378,7 @@ def test_bench_at_a_supply_other_than_the_liberty_fails(monkeypatch, tmp_path, c
 
 def test_bench_with_a_missing_liberty_fails(monkeypatch, tmp_path, capsys):
     bench_env(monkeypatch, tmp_path)
-    monkeypatch.setattr(dice_setuphold, "LIBRARY", tmp_path/"lib")
+    monkeypatch.setattr(dice_setuphold, "LIBRARY", tmp_path/"none")
     assert dice_setuphold.main([]) == 1
     assert "cannot read" in capsys.readouterr().err
 

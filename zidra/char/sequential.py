@@ -13,8 +13,8 @@ from zidra.char.spice import Corner, Job, SpiceError
 
 EDGES = ("rise", "fall")
 
-# capture criterion: Q ends within 10% of VDD of the level it takes, and crosses 50% for the last
-# time no later than 10% past the table's own clock-to-Q delay at that clock slew and 2 fF
+# capture criterion: Q crosses 50% for the last time no later than 10% past the table's own
+# clock-to-Q delay at that clock slew and 2 fF, and Q and the latch end within 10% of VDD of their levels
 PUSHOUT = 0.10
 CAPTURED_SHARE = 0.1
 # and with CLK high after a 1, x no higher than this share of VDD
@@ -511,6 +511,10 @@ class Check:
     def preceded(self) -> bool:
         return not (self.kind == "pulse" and self.edge == "fall")
 
+    @property
+    def clock_after(self) -> int:
+        return 0 if self.kind == "pulse" and self.edge == "rise" else 1
+
     def edges(self, value: float, data_slew: float, clock_slew: float):
         """Data and clock edges, the capturing clock edge at 0."""
         if self.kind == "setup":
@@ -541,17 +545,20 @@ def trial_run(flop: Flop, corner: Corner, check: Check, value: float, data_slew:
     last = max(middle + ramp(slew)/2 for middle, slew in data + clock)
     final = max(limit, last) + WATCH*reference
     output = flop.output.lower()
-    return Run(data, clock, load, final, {
-        "w": f"{'min' if check.captured else 'max'} v({output}) from={limit:.6e} to={final:.6e}",
-        "e": f"find v({output}) at={final:.6e}",
-    }, shift, fall)
+    measures = {"w": f"{'min' if check.captured else 'max'} v({output}) from={limit:.6e} to={final:.6e}",
+                "e": f"find v({output}) at={final:.6e}"}
+    measures |= {f"n{node}": f"find v(xdut.{node}) at={final:.6e}"
+                 for node in settled_levels(check.captured, check.clock_after)}
+    return Run(data, clock, load, final, measures, shift, fall)
 
 
 def captures(values: dict[str, float], check: Check, index: int, vdd: float) -> bool:
     window, end = values[f"w{index}"], values[f"e{index}"]
     half = bench.DELAY_THRESHOLD*vdd
     held = window >= half if check.captured else window <= half
-    return held and abs(end - check.captured*vdd) <= CAPTURED_SHARE*vdd
+    nodes = {node: values[f"n{node}{index}"] for node in settled_levels(check.captured, check.clock_after)}
+    return (held and abs(end - check.captured*vdd) <= CAPTURED_SHARE*vdd
+            and not unsettled(nodes, check.captured, check.clock_after, vdd))
 
 
 @dataclass
