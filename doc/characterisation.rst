@@ -275,7 +275,7 @@ Three choices differ from the combinational cells.
   capture of 1 the next fall costs 23 fJ more at tt than after a quiet rise,
   and no pin or state of the Liberty shows which one came before.
 
-``make lib`` took 584 s on two cores (``taskset -c 2,3``, run ci-2c-11),
+``make lib`` took 533 s on two cores (``taskset -c 2,3``, run ci-2c-14),
 most of it the flip-flop's constraint searches, against 7.6 s for the
 combinational cells alone (run ci-2c-1).
 

@@ -330,3 +330,77 @@ added by the bench and the longer constraint searches, so the change does
 not pay for the characterisation's growth. The whole run is 30 minutes of
 the 45-minute goal, and the constraint searches are the first place to look
 for a further saving.
+
+Run ci-2c-14 ran ``.ci/run`` whole on a fresh clone of commit ece4b42,
+which adds the bench dice_setuphold (36 transients at each of tt, ss and
+ff) and the characteriser's end conditions for a capture. It took 1608 s on
+cores 0 and 1 and ended SIGNOFF OPEN with the 'tool:' rows of zi_puf_1 and
+the rows dice_clk_high_retention and dice_qcrit_clk_high open, and the
+agreement check passed. The make targets were timed one after another on
+cores 2 and 3 at the same time, on a second fresh clone.
+
+.. list-table:: Steps in run ci-2c-14 (cores 2 and 3)
+   :header-rows: 1
+
+   * - Step
+     - Target
+     - Time (s)
+   * - venv with the pinned packages
+     - ``make venv``
+     - 43.2
+   * - layouts
+     - ``make gds``
+     - 5.9
+   * - extraction
+     - ``make extract``
+     - 2.8
+   * - LEF
+     - ``make lef``
+     - 2.5
+   * - characterisation and Liberty, three corners
+     - ``make lib``
+     - 533.0
+   * - Verilog
+     - ``make verilog``
+     - 2.6
+   * - pytest, 1157 tests
+     - ``make pytest``
+     - 66.6
+   * - routed block
+     - ``make block``
+     - 37.7
+   * - ``signoff run signoff/zidra.toml``
+     - ``make signoff``
+     - 911.6
+   * - agreement check
+     - ``make agreement``
+     - 0.1
+
+.. list-table:: Signoff checks in run ci-2c-14 (cores 0 and 1)
+   :header-rows: 1
+
+   * - Check
+     - Time (s)
+   * - spec (14 rows)
+     - 786
+   * - logic
+     - 199
+   * - arcs
+     - 194
+   * - faults (five patched copies)
+     - 125
+   * - abutment
+     - 26
+   * - drc
+     - 21
+   * - routed
+     - 20
+
+The end conditions add a few measures to each trial and no time. The bench
+dice_setuphold runs one small transient per grid point, about 40 s a
+corner on two cores (75 s of processor time with signoff's extraction,
+``signoff sim``), so about 225 s of processor time in all. dice_mc's
+longest step went from 20 ps to 40 ps outside nb's strike with the same
+outcomes, which cut its 200 samples from 747 s to 562 s of processor time
+(run dice-bench-r3). The spec check took 786 s against 844 s in run
+ci-2c-11, and the whole run is 27 minutes of the 45-minute goal.
