@@ -52,8 +52,11 @@ Ports
    * - PUF_Q[15:0]
      - output
      - 16
-     - PUF response, valid within puf_resolution_time (1 ns) and the output
-       chain after PUF_EN rises
+     - PUF response, valid within puf_resolution_time (1 ns at tt) and the
+       output chain after PUF_EN rises. At ss the slowest of 200 samples
+       took 1.31 ns (run puf-stability-r2), and at fs_3v0_125 and
+       sf_3v0_125 samples also take longer than 1 ns (no project run has
+       measured these two corners).
    * - PROBE_A
      - input
      - 1

@@ -455,3 +455,10 @@ Findings on the built cells
      - high
      - captures also judged on the latch and x settled
      - row dice_setuphold_captures, no failing point (run setuphold-r1)
+   * - I36
+     - the documents gave the PUF's 1 ns resolution time with no corner,
+       though ss takes 1.31 ns
+     - medium
+     - zidra_core block (Ports) and zi_puf_1 circuit (Verilog model) give it
+       by corner
+     - run puf-stability-r2

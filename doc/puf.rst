@@ -715,8 +715,9 @@ bits, for example to model one chip's response, sets BIT on each instance
 (``zi_puf_1 #(.BIT(1'b1)) bit3 (...)`` or a defparam). The specify delay is
 the typical Liberty's EN to Q fall at 80 ps and 10 fF. The model gives no
 delay for EN rising, as the Liberty has none, so Q takes BIT at once. A
-design must allow the resolution time (puf_resolution_time) and the
-output chain before it samples Q.
+design must allow the resolution time (1 ns at tt, 1.31 ns at ss, run
+puf-stability-r2, and more than 1 ns at the 3.0 V, 125 C corners, which
+no project run has measured) and the output chain before it samples Q.
 
 Signoff
 -------
@@ -767,7 +768,7 @@ decided 0 at step 2 and signoff pairs a rise of Q with its fall. The
 signoff run of the project with these views and the trimmed layout (run
 puf-layout-r4) gave the same liberty and logic results: 96 liberty items
 passed, and the logic items of zi_puf_1 against the Verilog model stand on
-the 'tool:' row zidra:logic:zi_puf_1/*/verilog/Q. Of 120 arcs items, one
+the 'tool:' row ``zidra:logic:zi_puf_1/*/verilog/Q``. Of 120 arcs items, one
 failed: at ss the energy of EN rising to Q = 1 reads 577.1 fJ in signoff's
 run against 365.4 fJ in the Liberty. The trimmed nominal cell has almost
 no offset, so signoff's run decides late by solver residue and draws more,
