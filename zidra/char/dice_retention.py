@@ -32,10 +32,10 @@ class RetentionError(Exception):
     pass
 
 
-def probe_cell(cell: netlist.Subckt) -> netlist.Subckt:
+def probe_cell(cell: netlist.Subckt, nodes: tuple[str, ...] = ("na", "nb", "nc", "nd")) -> netlist.Subckt:
     if cell.ports != PORTS:
         raise netlist.NetlistError(f"{cell.name} has ports {' '.join(cell.ports)}, not {' '.join(PORTS)}")
-    return netlist.expose(cell, ["na", "nb", "nc", "nd"], f"{cell.name}_probe")
+    return netlist.expose(cell, list(nodes), f"{cell.name}_probe")
 
 
 def levels(stored: int) -> dict[str, int]:

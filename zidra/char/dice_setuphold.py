@@ -8,8 +8,8 @@ import numpy as np
 from liberty.types import Group
 
 from zidra.char import bench, liberty, netlist, signoff_bench, spice
-from zidra.char.dice_clk_fall import ClkFallError, arcs, array, group, read_cell
-from zidra.char.dice_retention import PORTS
+from zidra.char.dice_clk_fall import ClkFallError, arcs, array, group, pwl, read_cell
+from zidra.char.dice_retention import probe_cell
 from zidra.char.sequential import CAPTURED_SHARE, LATCH, PUSHOUT, STAGES, ramp, settled_levels, unsettled
 
 CELL = "zi_dicetspc_1"
@@ -221,9 +221,7 @@ def timeline(case: Case) -> tuple[float, Edges, Edges]:
 # deck
 
 def probe(cell: netlist.Subckt) -> netlist.Subckt:
-    if cell.ports != PORTS:
-        raise netlist.NetlistError(f"{cell.name} has ports {' '.join(cell.ports)}, not {' '.join(PORTS)}")
-    return netlist.expose(cell, [*LATCH, *STAGES], f"{cell.name}_probe")
+    return probe_cell(cell, (*LATCH, *STAGES))
 
 
 def settled(case: Case) -> dict[str, int]:
@@ -241,15 +239,6 @@ def measures(case: Case, at: float) -> list[tuple[str, str]]:
     return found + [(f"{name}_{node}", f"find v({node}_{name}) at={end:.6e}") for node in settled(case)]
 
 
-def pwl(first: int, edges: Edges, vdd: float) -> str:
-    points = [(0.0, first)]
-    for start, duration, level in edges:
-        if start > points[-1][0]:
-            points.append((start, points[-1][1]))
-        points.append((start + duration, level))
-    return " ".join(f"{time:.6e} {vdd*level:g}" for time, level in points)
-
-
 def deck(header: str, cell: netlist.Subckt, vdd: float, case: Case, load: float) -> str:
     at, data, clock = timeline(case)
     name = case.name
@@ -259,8 +248,8 @@ def deck(header: str, cell: netlist.Subckt, vdd: float, case: Case, load: float)
     lines = [f"* {cell.name}: {case.label}, table value plus allowance", header, cell.text(), bench.OPTIONS,
              f"vvdd vdd 0 {vdd:g}",
              f"x{name} {' '.join(nets[port.lower()] for port in cell.ports)} {cell.name}",
-             f"vd_{name} d_{name} 0 pwl({pwl(1 - case.captured, data, vdd)})",
-             f"vclk_{name} clk_{name} 0 pwl({pwl(0, clock, vdd)})",
+             f"vd_{name} d_{name} 0 pwl(\n{pwl(1 - case.captured, data, vdd)}\n+ )",
+             f"vclk_{name} clk_{name} 0 pwl(\n{pwl(0, clock, vdd)}\n+ )",
              f"cq_{name} q_{name} 0 {load:g}",
              ".ic " + " ".join(f"v({node}_{name})={vdd*level:g}" for node, level in start.items())]
 
