@@ -124,12 +124,12 @@ origin must be a multiple of the row height.
 Results
 =======
 
-The figures below come from run block-r2, ``make block`` on eight cores on
+The figures below come from run block-r3, ``make block`` on eight cores on
 the tree committed with this document. In run block-r1 the flow gave the
-same DEF on two cores as on eight. That comparison was not repeated for run
-block-r2.
+same DEF on two cores as on eight. That comparison was not repeated for
+runs block-r2 and block-r3.
 
-.. list-table:: Floorplan and routing, run block-r2
+.. list-table:: Floorplan and routing, run block-r3
    :header-rows: 1
 
    * - Figure
@@ -153,7 +153,7 @@ block-r2.
    * - pin access
      - every pin reached, no antenna violation
 
-.. list-table:: Cells, run block-r2
+.. list-table:: Cells, run block-r3
    :header-rows: 1
 
    * - Cell
@@ -178,7 +178,7 @@ on Metal2. KEY_CLK carries the 16 CLK pins of the key register, 0.69 pF at
 ss (42.9 fF a bit in ``lib/zidra_ss_3p00V_125C.lib``), and is driven from
 the port, since there is still no buffer cell. Each key bit keeps its stored
 value at any fall slew of KEY_CLK up to the CLK max_transition of the
-Liberty (3.5 ns). The cell's figures are in ``doc/dicetspc.rst``, Slow
+Liberty (3.5 ns). The cell's figures are in zi_dicetspc_1 circuit, Slow
 clock edges. Timing is not judged on this block.
 
 
@@ -194,15 +194,14 @@ Checks
 
    * - Check
      - What it does
-     - Result, run block-r2
+     - Result, run block-r3
    * - ``block/fill.py``
      - runs the kit's filler macros (Activ and GatPoly, Metal1 to Metal5,
        TopMetal) unchanged on 6_final.gds and writes 6_final_filled.gds.
        The macros fill only inside an EdgeSeal ring, so a ring on the die
        box is drawn for the run and removed afterwards
-     - filled; the kit's full DRC gave the same single M2.e on the block
-       before and after fill, in an earlier flow run that did not yet turn
-       USEMINSPACING OBS off
+     - filled; the kit's KLayout deck (``run_drc.py`` with its default
+       tables, density left out) reported nothing on the filled block
    * - ``zidra/measure/taps.py``
      - reads 3_place.def and fails if a row lacks zi_tap at either end or
        two neighbouring taps lie more than 36 um apart (left edge to left
@@ -223,9 +222,21 @@ Checks
 
 Signoff's routed check reads 6_final.odb and 6_final_filled.gds, and finds
 every row cell as now drawn, no DRC violation, and all 772 devices matched
-in LVS (run block-r2).
+in LVS (signoff run puf-layout-r5 on the block of run block-r3).
 
-.. list-table:: Density of the filled block, run block-r2
+The shields of zi_puf_1 in neighbouring rows face each other 0.24 um apart
+across the shared rail, which M2.e allows (zi_puf_1 circuit, Layout). The
+kit's deck, which the routed check runs, does not report a space under
+0.24 um between two wide Metal2 lines. A KLayout script, not committed,
+that applies M2.e as the rule reads found 10 places on the filled block
+built from the layout with the shields 0.21 um apart (run block-m2e-r1)
+and none on the filled block of run block-r3 (run block-m2e-r2), so no
+routed Metal2 runs closer than 0.24 um beside a shield for more than
+1.0 um either. ``block/floorplan.tcl`` turns USEMINSPACING OBS off so that
+the router applies the spacing table of the kit's technology LEF to the
+shields.
+
+.. list-table:: Density of the filled block, run block-r3
    :header-rows: 1
 
    * - Rule
@@ -242,7 +253,7 @@ in LVS (run block-r2).
      - at least 35
    * - M2.j
      - Metal2
-     - 22.528
+     - 22.483
      - at least 35
    * - M3.j
      - Metal3
@@ -260,8 +271,8 @@ them GFil.g (15.24 %, at least 15 % asked), M5.j (39.34 %), TM1.c and TM2.c
 (36.51 %) and all window rules. The five misses stand on
 ``signoff/pending``.
 
-The flattened extraction of run block-r2 gives each bit in the block 13 aF
-to 25 aF more on P and on N than the lone cell (``doc/puf.rst``, Balance).
+The flattened extraction of run block-r3 gives each bit in the block 13 aF
+to 25 aF more on P and on N than the lone cell (zi_puf_1 circuit, Balance).
 In run block-r1 the extra capacitance came mostly from the cells in the rows
 above and below, because Magic couples facing edges up to 8 um apart, and
 cells in the same row changed nothing. An extraction that let ext2spice
@@ -295,4 +306,4 @@ cores while they were written.
      - 0.13
 
 The tool time of the flow is 12.1 s; the rest is ORFS reading its makefiles
-for each step. The whole CI run is in ``doc/ci_budget.rst``.
+for each step. The whole CI run is in CI budget.

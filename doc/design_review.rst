@@ -462,3 +462,10 @@ Findings on the built cells
      - zidra_core block (Ports) and zi_puf_1 circuit (Verilog model) give it
        by corner
      - run puf-stability-r2
+   * - I40
+     - the Metal2 shields of two zi_puf_1 stacked across a shared rail
+       stood 0.21 um apart, where M2.e asks 0.24 um; the kit's deck does
+       not report it
+     - high
+     - the shield keeps 0.12 um inside the row's top and bottom edges
+     - ``tests/test_puf_layout.py``; runs abutment-m2e-r2, block-m2e-r2

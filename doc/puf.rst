@@ -465,12 +465,30 @@ Metal1 bar on the 13.20 um track. Q's pin is the output strap at the left
 end, on the 0.24 um track. Both pins lie outside the shield.
 
 The shield is a Metal2 plate from x = 2.685 um to 10.015 um, 0.1 um past
-the first inverters on both sides, and 0.105 um inside the row's top and
+the first inverters on both sides, and 0.12 um inside the row's top and
 bottom edges. It has a slot 0.25 um wide around EN's Metal2 line and is
 tied to the VSS rail by nine Via1. The generator's ``obstruction()``
 returns the plate's rectangle, and ``zidra/views/lef.py`` adds it to the
 macro's OBS on Metal2 and Metal3, so a router can't place either layer
 over P, N or the first inverters.
+
+The 0.12 um inset is half of M2.e: Metal2 keeps 0.24 um beside a line
+wider than 0.39 um over a parallel run of more than 1.0 um (SG13G2 Layout
+Rules, section 5.17, Metal(n)). Two zi_puf_1 in neighbouring rows, mirrored
+about the rail they share, hold their plates 0.24 um apart over the plate's
+whole width. ``tests/test_puf_layout.py`` stacks two cells across each rail
+and fails if any two Metal2 edges of the pair lie closer than 0.24 um over
+a run of more than 1.0 um.
+
+The kit's KLayout deck misses this space between two wide lines. In probe
+m2e-probe-r1 the deck's M2.e statements gave a marker for a 0.2 um line
+0.21 um from a 1 um line, and none for two 1 um lines 0.21 um apart.
+Signoff's drc, abutment and routed checks run that deck, and they passed
+with the plates of two stacked cells 0.21 um apart. A KLayout script, not
+committed, that applies M2.e as the rule reads found 7 places in signoff's
+abutment array of that layout (run abutment-m2e-r1) and none in the array
+of the layout as committed (run abutment-m2e-r2). The routed block is in
+zidra_core block, Checks.
 
 P and N are labelled on their poly branches. Magic reads such a label as a
 net name, and signoff's extraction names the inner nets in lower case (p
@@ -478,7 +496,14 @@ and n), so the benches and the balance check read net names without
 regard to case.
 
 In signoff's drc, abutment, lvs, pex, lef and original checks the cell
-passed every item (run puf-layout-r4, the layout as committed).
+passed every item (run puf-layout-r5, the layout as committed). Run
+puf-layout-r4, whose figures this document quotes, was made on the layout
+with the plate 0.105 um inside the row edges. Run puf-layout-r5 gave the
+same capacitance on P and N for each counterpart of the table below (to
+0.01 aF), the same ones fraction (0.455), the same least and greatest
+resolution times (0.383 ns and 0.809 ns, sample 104) and the same worst
+idd_ua (1.66 nA at ff_3v6_125). The other figures of run puf-layout-r4 were
+not compared.
 
 
 Balance
@@ -547,7 +572,7 @@ P's wire widens by 0.155 um downward between gates -4 and -2, which adds
 to P's total. Both were set from the extraction: the EN term went from
 +8.03 aF to -0.04 aF and the total from -7.00 aF to +0.17 aF. The trims
 also leave room for the block, where the rows above and below move P and N
-by a few attoFarads (``doc/block.rst``).
+by a few attoFarads (zidra_core block, Checks).
 
 The study ``zidra/study/puf_offset.py`` measures the layout's own offset
 on the nominal extracted cell. It adds capacitance to ground on N

@@ -397,10 +397,10 @@ MACRO zi_puf_1
       POLYGON 11.025 0.820 11.025 3.585 11.185 3.585 11.185 2.530 11.950 2.530 11.950 2.580 12.110 2.580 12.110 2.320 11.950 2.320 11.950 2.370 11.185 2.370 11.185 0.820 ;
       RECT 12.365 0.945 12.525 3.580 ;
     LAYER Metal2 ;
-      RECT 2.685 0.105 10.015 4.515 ;
+      RECT 2.685 0.120 10.015 4.500 ;
       RECT 13.045 2.255 13.305 3.145 ;
     LAYER Metal3 ;
-      POLYGON 2.685 0.105 2.685 2.900 0.200 2.900 0.200 3.100 2.685 3.100 2.685 4.515 10.015 4.515 10.015 3.100 13.295 3.100 13.295 2.900 10.015 2.900 10.015 0.105 ;
+      POLYGON 2.685 0.120 2.685 2.900 0.200 2.900 0.200 3.100 2.685 3.100 2.685 4.500 10.015 4.500 10.015 3.100 13.295 3.100 13.295 2.900 10.015 2.900 10.015 0.120 ;
   END
 END zi_puf_1
 

@@ -114,6 +114,24 @@ def test_shield_is_grounded_on_the_vss_rail(drawn):
     assert (vias - shield).is_empty()
 
 
+@pytest.mark.parametrize("rail", ["VDD", "VSS"])
+def test_plates_across_a_shared_rail_keep_the_wide_metal2_space(drawn, rail):
+    # a second cell in the next row, mirrored about the shared rail; no two Metal2 edges of the pair
+    # lie closer than M2.e's 0.24 um over a run of more than 1.0 um, and the plates do face each
+    # other within 0.25 um, so the check measures them
+    metal2 = region(drawn, puf.METAL2)
+    height = round(template.ROW_HEIGHT/DBU) if rail == "VDD" else 0
+    pair = metal2 + metal2.transformed(db.Trans(db.Trans.M0, 0, 2*height))
+    pair.merge()
+
+    def close(space):
+        return pair.space_check(round(space/DBU), False, db.Metrics.Euclidian, None, 1001)
+
+    assert puf.WIDE_SPACE == 0.24
+    assert close(puf.WIDE_SPACE).is_empty()
+    assert close(0.25).count() == 1
+
+
 def test_obstruction_covers_the_shield_and_leaves_the_pins_reachable(drawn):
     blocked = lef.declared_obstruction("zi_puf_1", DBU)
     plate, _ = puf.shield()

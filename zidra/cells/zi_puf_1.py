@@ -55,11 +55,14 @@ ENABLE_PAD = (0.29, 0.32)
 # which evens the totals
 TRIM_EN_N, TRIM_P_WIRE = 0.035, 0.155
 
-# Metal2 and Metal3
+# Metal2 and Metal3. The plate keeps half of M2.e (0.24 um beside a line wider than 0.39 um over a run
+# of more than 1.0 um) inside the row's top and bottom edges, so that the plates of two cells facing
+# each other across a shared rail lie 0.24 um apart
 METAL_WIDTH = 0.20
 METAL_END = 0.05
 SLOT_SPACE = 0.25
-EDGE_INSET = 0.105
+WIDE_SPACE = 0.24
+EDGE_INSET = WIDE_SPACE/2
 SHIELD_MARGIN = 0.10
 GROUND_VIA_PITCH = 0.83
 METAL3_LEFT = 0.20
