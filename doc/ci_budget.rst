@@ -404,3 +404,38 @@ longest step went from 20 ps to 40 ps outside nb's strike with the same
 outcomes, which cut its 200 samples from 747 s to 562 s of processor time
 (run dice-bench-r3). The spec check took 786 s against 844 s in run
 ci-2c-11, and the whole run is 27 minutes of the 45-minute goal.
+
+Runs ci-2c-15 and ci-2c-16 ran ``.ci/run`` whole on fresh clones of
+commits 4377051 and 67f66bc, which add no simulation. They took 1600 s and
+1603 s on cores 0 and 1, and their steps were not timed.
+
+Run ci-2c-17 ran ``.ci/run`` whole on a fresh clone of commit d53f33d,
+which moves zi_puf_1's Metal2 shield 0.015 um further inside the row edges
+and adds two layout tests, and no simulation. It took 1477 s on cores 0
+and 1 with nothing else running on the machine, and ended SIGNOFF OPEN with
+the same open items as run ci-2c-14; the agreement check passed and pytest
+ran 1158 tests. Its steps were not timed one by one.
+
+.. list-table:: Signoff checks in run ci-2c-17 (cores 0 and 1)
+   :header-rows: 1
+
+   * - Check
+     - Time (s)
+   * - spec (14 rows)
+     - 684
+   * - logic
+     - 154
+   * - faults (five patched copies)
+     - 153
+   * - arcs
+     - 136
+   * - routed
+     - 32
+   * - abutment
+     - 29
+   * - drc
+     - 18
+
+The run is 25 minutes of the 45-minute goal. Run ci-2c-14 shared the
+machine with its step-timed second clone on cores 2 and 3, which this run
+did not, and that may account for most of the 131 s between the two.
