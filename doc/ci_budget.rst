@@ -436,6 +436,47 @@ ran 1158 tests. Its steps were not timed one by one.
    * - drc
      - 18
 
-The run is 25 minutes of the 45-minute goal. Run ci-2c-14 shared the
-machine with its step-timed second clone on cores 2 and 3, which this run
-did not, and that may account for most of the 131 s between the two.
+Run ci-2c-18 ran ``.ci/run`` whole on a fresh clone of commit 8565db5
+(d53f33d and the paragraphs above) on cores 0 and 1, while the make targets
+were timed one after another on cores 2 and 3 on a second fresh clone, as
+in run ci-2c-14. It took 1559 s and ended as run ci-2c-17 did. The 82 s
+over run ci-2c-17 came with the second clone running beside it.
+
+.. list-table:: Steps in run ci-2c-18 (cores 2 and 3)
+   :header-rows: 1
+
+   * - Step
+     - Target
+     - Time (s)
+   * - venv with the pinned packages
+     - ``make venv``
+     - 38.1
+   * - layouts
+     - ``make gds``
+     - 5.1
+   * - extraction
+     - ``make extract``
+     - 2.3
+   * - LEF
+     - ``make lef``
+     - 2.2
+   * - characterisation and Liberty, three corners
+     - ``make lib``
+     - 468.6
+   * - Verilog
+     - ``make verilog``
+     - 2.9
+   * - pytest, 1158 tests
+     - ``make pytest``
+     - 89.6
+   * - routed block
+     - ``make block``
+     - 56.0
+   * - ``signoff run signoff/zidra.toml``
+     - ``make signoff``
+     - 903.1
+   * - agreement check
+     - ``make agreement``
+     - 0.1
+
+The whole run is 26 minutes of the 45-minute goal.
